@@ -1,0 +1,57 @@
+# Block interfaces
+
+This page fixes what the blocks assume about each other: polarity, levels, bias currents and loads. Each block is one subcircuit in `cells/NAME.spice`, ports in the order below. Buses are written MSB first as separate ports (`cap_t6 … cap_t0`).
+
+## Polarity
+
+The loop only converges with the DAC pushing in the direction of the bit, as the sampled model shows (NTF poles at |z| = 0.64 with the first-cut weights):
+
+| Signal | Sense |
+|---|---|
+| `bit` = 1 | v(n2p) > v(n2n) at the rising clock edge, through the DC block and preamp |
+| DAC, `bit` = 1 | current pulled from `n1n` (I1) and from `n2n` (I2), so node 1 and node 2 move positive |
+| gmin | v(inp) > v(inn) pushes current into `outp` (= `n1p`) |
+| gm1 | v(n1p) > v(n1n) pushes current into `n2p` |
+| gm2 | v(n2p) > v(n2n) pulls current from `n1p` |
+
+A "Gm" here is the single-ended output current per differential input volt, i = Gm·(v+ − v−), flowing into the positive output and out of the negative one. A "differential capacitance" C is the floating capacitance between the p and n nets, so C·dv/dt = i and ω0 = sqrt(Gm1·Gm2/(C1·C2)).
+
+## Levels and currents at tt
+
+| Quantity | Value | Note |
+|---|---|---|
+| Supply | 1.8 V (1.62 to 1.98 V) | |
+| Sensor common mode | 0.95 V (0.9 to 1.0 V) | 1 kΩ differential source |
+| Node 1 and node 2 common mode | 1.0 V | each set by its own CMFB loop in the resonator |
+| Node swing at −6 dBFS | about 0.45 V differential peak on each node | behavioural loop, Gm_in = 150 uS |
+| Gm_in | 150 uS | 1/Gm_in = 6.7 kΩ |
+| Gm1, Gm2 | 250 uS each | C1 = 20 pF differential, so Gm/C = ω0 at 2 MHz |
+| Full scale | 200 mV peak differential | I_FS = Gm_in·V_FS = 30 uA |
+| DAC | I1 = 0.96·I_FS = 28.8 uA, I2 = 0.56·I1 = 16.1 uA | 9 and 5 unit cells of 3.2 uA |
+| gm1 and gm2 peak signal current | about 110 uA at −6 dBFS | tails of 130 uA a side |
+| C2 | 10 pF fixed plus the 9-bit bank, LSB 68 fF differential | |
+
+## Bias nets
+
+| Net | Meaning |
+|---|---|
+| `ibias` | 10 uA pushed into the IP by the platform; the bias block sinks it |
+| `nbias` | gate of the NMOS unit `sky130_fd_pr__nfet_01v8 W=4 L=2` (source at vss), which then carries 10 uA |
+| `pbias` | gate of the PMOS unit `sky130_fd_pr__pfet_01v8 W=8 L=2` (source at vdd), which then carries 10 uA |
+| `iref` | gate of the DAC unit `sky130_fd_pr__nfet_01v8 W=2 L=4` (source at vss), which then carries the DAC unit current of 3.2 uA; it follows Gm_in because it comes from a gmin replica driven by IBIAS·R_ref |
+
+Mirrors copy these units by `m` or by identical parallel instances; a block that needs another ratio draws its own diode from a unit.
+
+## Ports
+
+| Block | Ports |
+|---|---|
+| pukres_gmin | vdd vss inp inn outp outn nbias pbias |
+| pukres_resonator | vdd vss n1p n1n n2p n2n q4 q3 q2 q1 q0 nbias pbias |
+| pukres_capbank | vss n2p n2n cap_t6 … cap_t0 cap_b5 … cap_b0 |
+| pukres_dac | vdd vss bit bitb dith dith_en n1p n1n n2p n2n dp dn iref |
+| pukres_comparator | vdd vss inp inn dp dn clk rst_n bit bitb |
+| pukres_bias | vdd vss ibias nbias pbias iref |
+| pukres_core | vdd vss inp inn clk rst_n ibias cap_t6 … cap_t0 cap_b5 … cap_b0 q4 … q0 dith dith_en bit |
+
+Digital pins swing from vss to vdd. `cap_t` is thermometer-coded (7 units of 64 LSB), `cap_b` binary (1 to 32 LSB); capacitor code 0 is the highest frequency. Q code 0 is the most damped (Q below 30), code 31 is negatively damped.
