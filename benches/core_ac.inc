@@ -1,5 +1,6 @@
 * pukres_core fixture for AC and operating-point benches: loop open, DAC static
 .include "cells/pukres_core.spice"
+.include "benches/core_nodesets.inc"
 xdut vdd 0 inp inn clk rst_n ibias cap_t6 cap_t5 cap_t4 cap_t3 cap_t2 cap_t1 cap_t0 cap_b5 cap_b4 cap_b3 cap_b2 cap_b1 cap_b0 q4 q3 q2 q1 q0 dith dith_en bit pukres_core
 
 * supply, measured through vdd
@@ -32,9 +33,10 @@ vq2 q2 0 dc {code_q2*vdd}
 vq1 q1 0 dc {code_q1*vdd}
 vq0 q0 0 dc {code_q0*vdd}
 
-* sensor: 1 kOhm differential, common mode 0.95 V, 1 V differential ac
-vsp sp 0 dc 0.95 ac 0.5
-vsn sn 0 dc 0.95 ac 0.5 180
+* sensor: 1 kOhm differential, common mode 0.95 V, 1 V differential ac from the one
+* source vsd, so that .noise can refer to it
+vsn sn 0 dc 0.95
+vsd sp sn dc 0 ac 1
 rsp sp inp 500
 rsn sn inn 500
 

@@ -1,6 +1,7 @@
 * pukres_core fixture for transient benches: loop closed
 * .param ain (peak differential input, V), fin (Hz), trst (reset release, s) must be set by the deck
 .include "cells/pukres_core.spice"
+.include "benches/core_nodesets.inc"
 xdut vdd 0 inp inn clk rst_n ibias cap_t6 cap_t5 cap_t4 cap_t3 cap_t2 cap_t1 cap_t0 cap_b5 cap_b4 cap_b3 cap_b2 cap_b1 cap_b0 q4 q3 q2 q1 q0 dith dith_en bit pukres_core
 
 * supply, measured through vdd

@@ -2,9 +2,11 @@
 .subckt pukres_bias vdd vss ibias nbias pbias iref
 
 * nbias: the 10 uA platform current into one NMOS unit, RC-filtered to the blocks
+* Every tail and the DAC array hang on these gates, so the filter resistor's own noise must
+* be small at 2 MHz: it falls as sqrt(4kT/R)/(wC) above the corner, hence 2 MOhm and 5 pF.
 xmn0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ; the nbias unit
-xrfn ibias nbias vss sky130_fd_pr__res_high_po w=0.69 l=42 ; 20 kOhm, no DC through it
-xcfn nbias vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 1.8 pF, filter corner near 4 MHz
+xrfn ibias nbias vss sky130_fd_pr__res_high_po w=0.35 l=2147 ; 2 MOhm, no DC through it
+xcfn nbias vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 ; 5 pF, corner 16 kHz
 
 * pbias: one NMOS unit into the PMOS unit
 xmn1 pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ; 10 uA
@@ -37,8 +39,8 @@ xmp5 da da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ; carries 2i
 xmp6 ir da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ; 1:1 copy of 2i
 xmn2 ir ir vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ; DAC unit
 xmn3 ir ir vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ; DAC unit
-xrfi ir iref vss sky130_fd_pr__res_high_po w=0.69 l=42 ; 20 kOhm filter
-xcfi iref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 1.8 pF
+xrfi ir iref vss sky130_fd_pr__res_high_po w=0.35 l=2147 ; 2 MOhm
+xcfi iref vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 ; 5 pF
 
 * estimated wire load
 cw1 da vss 20f

@@ -1,0 +1,41 @@
+# pukres: benches, tests and sign-off
+CONFIG := signoff/pukres.toml
+CORNER ?= tt
+PYTHON ?= python3
+SIM := signoff sim $(CONFIG)
+TONE_DIR := build/signoff/pukres.sim.tone/spec/tone/$(CORNER)
+
+.PHONY: all tone test pytest signoff pending tuning qtune noise cmfb comparator dac resonator idle op corners clean
+
+all: tone
+
+# main job: the transistor tone run, its recovered amplitude and spectrum
+tone:
+	$(SIM) tone --corner $(CORNER)
+	$(PYTHON) tools/spectrum.py $(TONE_DIR)/bits.txt doc/plots/tone_$(CORNER).png
+
+# what CI runs
+test: pytest pending signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+pending:
+	@echo "signoff/pending:"; cat signoff/pending
+
+# one bench at one corner
+tuning qtune noise cmfb comparator dac resonator idle:
+	$(SIM) $@ --corner $(CORNER)
+
+op:
+	$(SIM) op --corner ss_cold
+
+# every bench at the three corners, for the records in the README
+corners:
+	for c in tt ss_cold ff_hot; do for b in tuning qtune noise cmfb tone; do $(SIM) $$b --corner $$c; done; done
+
+clean:
+	rm -rf build

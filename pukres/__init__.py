@@ -1,0 +1,1 @@
+"""pukres measurement, simulation and trim helpers."""

@@ -1,0 +1,54 @@
+#!/usr/bin/env python3
+"""Spectrum of a tone run's bit stream: python3 tools/spectrum.py bits.txt out.png"""
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from pukres.measure import fs4_tone, read_wrdata, tone_error_db  # noqa: E402
+
+SETTLE = 128
+WINDOW = 512
+CLOCK = 8e6
+
+
+def main(bits_path, png_path):
+    samples = read_wrdata(bits_path, 2)
+    bits = 2 * samples[:, 1] - 1
+    if len(bits) < SETTLE + WINDOW:
+        raise SystemExit(f"spectrum: {len(bits)} samples, need {SETTLE + WINDOW}")
+
+    amplitude = fs4_tone(bits, skip=SETTLE, count=WINDOW)
+    print(f"recovered amplitude {amplitude:.4f} of full scale, "
+          f"{tone_error_db(amplitude):+.2f} dB against -6.02 dBFS")
+
+    # Hann spectrum in dBFS: an fs/4 component of amplitude 1 reads 0 dBFS
+    window = np.hanning(WINDOW)
+    spectrum = np.fft.rfft(bits[SETTLE:SETTLE + WINDOW] * window) * 2 / window.sum()
+    frequency = np.fft.rfftfreq(WINDOW, 1 / CLOCK)
+    level = 20 * np.log10(np.maximum(np.abs(spectrum), 1e-12))
+
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
+    axes.plot(frequency / 1e6, level, linewidth=0.8)
+    axes.axvline(2.0, color="grey", linewidth=0.5, linestyle=":")
+    axes.set_xlabel("frequency (MHz)")
+    axes.set_ylabel("level (dBFS, Hann, 512 clocks)")
+    axes.set_ylim(-100, 5)
+    axes.set_xlim(0, CLOCK / 2e6)
+    axes.set_title(f"-6.02 dBFS at 2.000 MHz, recovered {20 * np.log10(amplitude):.2f} dBFS")
+    axes.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    Path(png_path).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(png_path)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        raise SystemExit("usage: spectrum.py BITS PNG")
+    main(sys.argv[1], sys.argv[2])
