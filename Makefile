@@ -12,7 +12,7 @@ all: tone
 # main job: the transistor tone run, its recovered amplitude and spectrum
 tone:
 	$(SIM) tone --corner $(CORNER)
-	$(PYTHON) tools/spectrum.py $(TONE_DIR)/bits.txt doc/plots/tone_$(CORNER).png
+	$(PYTHON) tools/spectrum.py $(TONE_DIR)/tone_bits.txt doc/plots/tone_$(CORNER).png
 
 # what CI runs
 test: pytest pending signoff

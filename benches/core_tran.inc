@@ -45,7 +45,5 @@ vclk clk_source 0 pulse(0 {vdd} 62.5n 200p 200p 62.3n 125n)
 rclk clk_source clk 100
 cclk clk 0 20f
 
-* reset released between edges, dither off unless the deck drives it
+* reset released between edges; the deck adds the dith and dith_en sources
 vrst rst_n 0 pwl(0 0 {trst} 0 {trst+200p} {vdd})
-vdith dith 0 0
-vdith_en dith_en 0 0

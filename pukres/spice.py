@@ -9,7 +9,7 @@ from typing import Dict, List, Mapping, Sequence, Tuple
 
 import numpy as np
 
-from pukres.measure import read_ac
+from pukres.measure import read_ac, read_tran, sample_before_edges
 
 ROOT = Path(__file__).resolve().parents[1]
 AC_FIXTURE = ROOT / "benches" / "core_ac.inc"
@@ -166,3 +166,65 @@ class AcRunner:
         run_ngspice(deck, self.env, outputs)
         self.analyses += len(jobs)
         return [read_ac(output) for output in outputs]
+
+
+# closed-loop transient
+
+PERIOD = 125e-9          # clock of core_tran.inc
+FIRST_EDGE = 62.5e-9
+# Reset is released in the low clock phase, a quarter period before the third
+# rising edge, so the comparator is out of reset well before it samples.
+RESET_RELEASE = FIRST_EDGE + 2 * PERIOD - PERIOD / 4
+FIRST_SAMPLED_EDGE = 2
+# Printed every 0.5 ns with internal steps up to 2 ns, which keeps a 640-clock run
+# under 10 min. A 0.5 ns limit made it 2.6 times longer for about 0.01 dB of amplitude.
+STEP = 0.5e-9
+MAX_STEP = 2e-9
+# The flip-flop updates on the falling edge, so bit is settled long before this.
+SAMPLE_LEAD = 2e-9
+
+
+@dataclass
+class ClosedLoop:
+    time: np.ndarray
+    supply: np.ndarray
+    edges: np.ndarray
+    bits: np.ndarray
+
+
+def dither_sources(env: Environment, clocks: int, enabled: bool, seed: int = 1) -> List[str]:
+    """dith from a 15-bit LFSR, changing 10 ns after each rising edge; dith_en high when enabled."""
+    if not enabled:
+        return ["vdith dith 0 0", "vdith_en dith_en 0 0"]
+    state, points = seed, ["0 0"]
+    for clock in range(clocks):
+        bit = ((state >> 14) ^ (state >> 13)) & 1
+        state = ((state << 1) | bit) & 0x7FFF
+        start = FIRST_EDGE + clock * PERIOD + 10e-9
+        points.append(f"{start:.6e} {points[-1].split()[1]}")
+        points.append(f"{start + 0.2e-9:.6e} {bit * env.vdd:.4g}")
+    return ["vdith dith 0 pwl(" + " ".join(points) + ")", f"vdith_en dith_en 0 {env.vdd:.4g}"]
+
+
+def run_closed_loop(env: Environment, name: str, title: str, cap_code: int, q_code: int,
+                    params: Mapping[str, float], sources: Sequence[str], sampled: int) -> ClosedLoop:
+    """Transient of the whole core from reset release, bit sampled before each rising edge."""
+    last_edge = FIRST_SAMPLED_EDGE + sampled - 1
+    stop = FIRST_EDGE + last_edge * PERIOD + 1e-9
+    output = env.run_dir / f"{name}_tran.txt"
+    control = [f"alter v{pin} dc = {level * env.vdd:.6g}" for pin, level in code_levels(cap_code, q_code).items()]
+    control += ["save v(bit) v(clk) vdd#branch",
+                f"tran {STEP:.6g} {stop:.9g} 0 {MAX_STEP:.6g}",
+                f"wrdata {output.name} v(bit) v(clk) i(vdd)"]
+    deck = write_deck(env.run_dir / f"{name}.sp", title, env, TRAN_FIXTURE,
+                      {**params, "trst": RESET_RELEASE}, control, extra=[*sources, ".options klu"])
+    run_ngspice(deck, env, [output])
+    time, values = read_tran(output, 3)
+    bit, clock, supply = values.T
+
+    edges = FIRST_EDGE + PERIOD * np.arange(FIRST_SAMPLED_EDGE, last_edge + 1)
+    bits = sample_before_edges(time, bit, clock, edges, env.vdd, SAMPLE_LEAD)
+    with open(env.run_dir / f"{name}_bits.txt", "w") as stream:
+        for sample_time, value in zip(edges - SAMPLE_LEAD, bits):
+            stream.write(f"{sample_time:.9e} {value}\n")
+    return ClosedLoop(time, supply, edges, np.asarray(bits))

@@ -50,10 +50,20 @@ def transistors(subckts, cell, path):
             yield from transistors(subckts, model, here)
 
 
-def region(vds, vdsat, vgs, vth):
+# a device below threshold is saturated once vds exceeds about four thermal voltages
+WEAK_SATURATION = 0.1
+OFF_CURRENT = 1e-9
+
+
+def region(vds, vdsat, vgs, vth, current):
+    """Region name and the margin of vds over what saturation needs, in V."""
+    if abs(current) < OFF_CURRENT:
+        return "off", None
     if abs(vgs) < abs(vth):
-        return "off/weak"
-    return "saturated" if abs(vds) >= abs(vdsat) else "triode"
+        margin = abs(vds) - WEAK_SATURATION
+        return ("weak, saturated" if margin >= 0 else "weak, triode"), margin
+    margin = abs(vds) - abs(vdsat)
+    return ("saturated" if margin >= 0 else "triode"), margin
 
 
 def main():
@@ -71,7 +81,9 @@ def main():
             control.append(f"let p{index}_{quantity} = @m.{path}.m{model}[{quantity}]")
     names = [f"p{i}_{q}" for i in range(len(devices)) for q in quantities]
     output = run_dir / "op_values.txt"
-    control.append(f"print {' '.join(names)} > {output.name}")
+    # one print a device: a print of all of them at once comes out as an empty table
+    for index in range(len(devices)):
+        control.append(f"print {' '.join(f'p{index}_{q}' for q in quantities)} >> {output.name}")
     deck = spice.write_deck(run_dir / "op.sp", "operating point of every analog transistor", env,
                             spice.AC_FIXTURE, {}, control)
     spice.run_ngspice(deck, env, [output])
@@ -81,18 +93,18 @@ def main():
     if missing:
         sys.exit(f"op_report: {len(missing)} values not printed, first {missing[0]}")
     values = [float(found[name]) for name in names]
-    rows, worst = [], None
+    rows, counts = [], {}
     for index, (path, model) in enumerate(devices):
         vds, vdsat, vgs, vth, current = values[5 * index: 5 * (index + 1)]
-        state = region(vds, vdsat, vgs, vth)
-        margin = (abs(vds) - abs(vdsat)) * 1e3
-        rows.append(f"{path:40s} {model:28s} {state:10s} {margin:8.0f} mV {current * 1e6:8.2f} uA")
-        if state == "saturated" or state == "triode":
-            worst = margin if worst is None else min(worst, margin)
+        state, margin = region(vds, vdsat, vgs, vth, current)
+        shown = "" if margin is None else f"{margin * 1e3:6.0f} mV"
+        rows.append(f"{path:36s} {model:28s} {state:16s} {shown:>9s} {current * 1e6:9.2f} uA")
+        counts[state] = counts.get(state, 0) + 1
     (run_dir / "op_report.txt").write_text("\n".join(rows) + "\n")
     print("\n".join(rows), file=sys.stderr)
     print(f"transistors = {len(devices)}")
-    print(f"triode_count = {sum('triode' in r for r in rows)}")
+    for state in sorted(counts):
+        print(f"{state.replace(', ', '_').replace(' ', '_')}_count = {counts[state]}")
 
 
 if __name__ == "__main__":
