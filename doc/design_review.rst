@@ -22,15 +22,16 @@ covering run has not been made yet says so.
      - Blocks tone, sndr, cal_loss
      - DC block (series MIM, res_high_po bias, corner near 80 kHz) at the preamp input.
        A dump with no bit transition is invalid in calibration.
-     - Idle transistor run at tt (``make idle``), see the README. Calibration not built.
+     - Idle transistor run at tt (``make idle``): 42 toggles in 256 clocks and an fs/4
+       amplitude of 0.0034 with the dither on. Calibration not built.
    * - R2
      - Dither injected into a resonator node is not noise-shaped and raises the in-band
        floor to about -44 dBFS.
      - Blocks sndr, cal_loss
      - The dither pair steers into the preamp load (``dp``, ``dn``), which the loop shapes
        like quantization noise. ``dith_en`` dumps it to vdd.
-     - DAC and comparator block benches show the current reaches ``dp``/``dn`` only. Model
-       check not built.
+     - DAC bench: the dither leg moves the comparator by 30 to 46 mV referred to node 2
+       and touches no resonator node. The model's detector check is not built.
    * - R3
      - A plain 256-clock integrate-and-dump lets shaped out-of-band noise through its
        sidelobes, so detune barely moves the energy.
@@ -55,55 +56,63 @@ covering run has not been made yet says so.
      - A DAC budgeted at 0.7·I_FS reads -6 dBFS as -2.2 dBFS.
      - Blocks tone
      - I1 follows from the full-scale definition, 0.96·Gm_in·V_FS.
-     - Row tone_tt.
+     - Row tone_tt (0.13 dB at tt). The first transistor run read 6.1 dB high because the
+       DAC was sized for twice its differential drive (doc/notes/dac-drive-convention.md).
    * - R7
      - A DAC current from IBIAS alone lets full scale move with the transistor share of
        1/Gm_in.
      - Degrades tone margin
      - DAC unit current from a one-fifth gmin replica driven by IBIAS·R_ref.
-     - Row tone at every corner.
+     - Row tone at every corner (0.13, 0.20 and 0.12 dB at tt, ss_cold and ff_hot on the
+       schematic).
    * - R8
      - gm2 clips at its tail current while the one-bit DAC drives the resonator with a
        full-scale square wave every clock.
      - Blocks tone
      - Tails sized above the peak. We found the peak scales with I_FS and not with Gm1 or
        Gm2, so Gm_in was lowered to 150 uS (see below).
-     - gm2 transfer in the resonator bench; rows tone_tt and tone.
+     - gm2 transfer in the resonator bench (incremental Gm down 10 % at 329 mV); rows
+       tone_tt and tone.
    * - R9
      - Weights 0.70 and 0.10 give a peak NTF of 3.3 and lose SNDR.
      - Degrades sndr
      - Weights 0.45 and 0.25.
-     - The first-cut DAC ratio I2/I1 = 5/9 (DAC bench). Row sndr needs the model.
+     - DAC bench: I2/I1 = 0.555 at every corner. Row sndr needs the model.
    * - R10
      - At ss_cold and 1.62 V the half-degeneration drop leaves the gmin tail 70 mV.
      - Degrades ss_cold margin
      - Degeneration between two tails, node common mode 1.0 V, input common mode 0.9 to
        1.0 V.
-     - Operating-point report at ss_cold (``make op``), see the README.
+     - Operating-point report at ss_cold (``make op``): every strong-inversion analog
+       device saturated, smallest margin 57 mV.
    * - R11
      - The noise table left out the node-2 referral ω0·C1/Gm1.
      - Degrades noise margin
      - Per-corner noise with the referral.
-     - Row noise at every corner.
+     - Row noise at every corner. It is missed (58 nV/rtHz at tt) and stands in the
+       pending list.
    * - C1
      - At rest and Q code 0 the loop can lock into alternating bits. Calibration then reads
        almost no fs/4 energy and takes the locked code for the notch.
      - Can misplace the notch
      - Calibration dither sized above the lock margin, and a dump of mostly alternating
        bits is invalid like one without transitions.
-     - Behavioural loop run showed the lock with no dither. Calibration not built; the
-       rule stands in the pending list.
+     - ``python3 model/loop.py idle --q 25`` locks into alternating bits with no dither.
+       The transistor idle run at tt did not lock (toggle share 0.17). Calibration not
+       built; the rule is in doc/calibration.md and the case in the pending list.
    * - C2
      - A noisy coarse decision can leave 2 MHz outside both fine windows.
      - Can lose 5 dB of SNDR
      - The second fine pass is centred on the first pass's result, even at a window edge.
-     - Not built (calibration logic); the rule stands in the pending list.
+     - Not built (calibration logic); the rule is in doc/calibration.md and the case in
+       the pending list.
    * - C3
      - Warming after start-up moves the notch by about 60 kHz while done stays high.
      - Loses about 17 dB of SNDR
      - A recalibration input that repeats the fine sweep around the held codes, and a
        stated temperature step after which it must be asserted.
-     - Not built (calibration logic); the rule stands in the pending list.
+     - Not built (calibration logic); the rule is in doc/calibration.md and the case in
+       the pending list.
 
 Gm_in at 150 uS
 ---------------

@@ -3,9 +3,10 @@
 import os
 import re
 import subprocess
+import sys
 from dataclasses import dataclass
 from pathlib import Path
-from typing import Dict, List, Mapping, Sequence, Tuple
+from typing import Callable, Dict, List, Mapping, Sequence, Tuple
 
 import numpy as np
 
@@ -38,6 +39,15 @@ FAILURE = re.compile(r"error|fatal|aborted|timestep too small|transient op start
 
 class SpiceError(RuntimeError):
     pass
+
+
+def bench_main(name: str, main: Callable[[], int]) -> None:
+    """Run a command bench; any failure exits non-zero with one line on stderr."""
+    try:
+        sys.exit(main())
+    except (OSError, ValueError, SpiceError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)
 
 
 @dataclass(frozen=True)

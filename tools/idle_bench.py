@@ -9,7 +9,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from pukres.measure import fs4_tone  # noqa: E402
-from pukres.spice import AcRunner, SpiceError, dither_sources, environment, run_closed_loop  # noqa: E402
+from pukres.spice import bench_main, AcRunner, dither_sources, environment, run_closed_loop  # noqa: E402
 from pukres.trim import find_cap_code  # noqa: E402
 
 SETTLE = 128
@@ -35,8 +35,4 @@ def main() -> int:
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (OSError, ValueError, SpiceError) as error:
-        print(f"idle: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench_main("idle", main)

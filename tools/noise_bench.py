@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from pukres.spice import AC_FIXTURE, AcRunner, code_levels, environment, run_ngspice, write_deck  # noqa: E402
+from pukres.spice import bench_main, AC_FIXTURE, AcRunner, code_levels, environment, run_ngspice, write_deck  # noqa: E402
 from pukres.trim import trim  # noqa: E402
 
 FREQUENCY = 2.0e6
@@ -43,4 +43,4 @@ def main() -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    bench_main("noise", main)

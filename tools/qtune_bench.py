@@ -7,7 +7,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from pukres.measure import pick_q_code, qtune_figures  # noqa: E402
-from pukres.spice import AcRunner, SpiceError, environment  # noqa: E402
+from pukres.spice import bench_main, AcRunner, environment  # noqa: E402
 from pukres.trim import find_cap_code, sweep_q  # noqa: E402
 
 
@@ -45,8 +45,4 @@ def main() -> int:
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (OSError, ValueError, SpiceError) as error:
-        print(f"qtune: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench_main("qtune", main)

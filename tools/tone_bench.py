@@ -10,7 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from pukres.measure import average_supply_current, fs4_tone, tone_error_db  # noqa: E402
-from pukres.spice import (RESET_RELEASE, AcRunner, SpiceError, dither_sources, environment,  # noqa: E402
+from pukres.spice import (bench_main, RESET_RELEASE, AcRunner, dither_sources, environment,  # noqa: E402
                           run_closed_loop)
 from pukres.trim import trim  # noqa: E402
 
@@ -57,8 +57,4 @@ def main() -> int:
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (OSError, ValueError, SpiceError) as error:
-        print(f"tone: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench_main("tone", main)
