@@ -17,7 +17,28 @@ This is the first cut: every block is transistors and the loop converts at the t
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from one `signoff run signoff/pukres.toml` on a clean clone (the CI run of this version), on the schematic with estimated wire loads: no block is drawn or extracted yet, although the rows ask for the extracted core. Its last line was `SIGNOFF OPEN`, because every row that is not met stands in the pending list.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| tone_tt: -6.02 dBFS 2.000 MHz tone, error (dB) | within ±1 | 0.13 | | | met, schematic |
+| tone: the same at every corner (dB) | within ±1 | 0.13 | 0.20 | 0.12 | met, schematic |
+| supply_current (mA) | at most 0.9 at tt | 0.826 | | | met, schematic |
+| tune_top: centre at code 0 (MHz) | at least 2.15 | 2.713 | 2.282 | 3.339 | met, schematic |
+| tune_bottom: centre at code 511 (MHz) | at most 1.85 | 1.335 | 1.109 | 1.663 | met, schematic |
+| tune_step: largest step within 1.85 to 2.15 MHz (kHz) | at most 8 | 4.12 | 6.01 | 2.63 | met, schematic |
+| q_reach: highest damped Q | at least 200 | 1081 | 1291 | 689 | met, schematic |
+| q_step: largest 1/Q step, worst of 3 mismatch samples | at most 0.005 | 0.00266 | 0.00266 | 0.00288 | met, schematic |
+| cmfb_margin: worse CMFB phase margin (deg) | at least 45 | 84.3 | 88.5 | 81.5 | met, schematic |
+| noise: input-referred at 2 MHz (nV/rtHz, from .noise) | at most 30 | 60.0 | 63.5 | 55.5 | missed, pending |
+| agreement, sndr, cal_time, cal_loss | | | | | pending: no model yet |
+| logic_bench, logic_reset, flow rows | | | | | pending: no calibration logic yet |
+
+The tone bench picks its own codes at each corner: a trim search over AC runs finds the capacitor code nearest 2 MHz and the first damped Q code at least 0.0015 in 1/Q from the fitted zero (137 and 22 at tt, 48 and 26 at ss_cold, 301 and 19 at ff_hot in this run). The supply current is 0.743 mA at ss_cold and 0.933 mA at ff_hot, where the row does not apply. The noise figure is an estimate from .noise with the loop open and the DAC static, since ngspice has no periodic noise analysis. The spectrum of the tt tone run is `doc/plots/tone_tt.png`, written by `make tone` (`tools/spectrum.py`).
+
+![Bit-stream spectrum of the tone run at tt](doc/plots/tone_tt.png)
+
+The noise row is missed by a factor of two. The four resonator tails (about 21 nV/rtHz each, because a tail's noise leaves a pair with two tails at R/(R+2/gm)) and gmin dominate, and everything on node 1 is referred to the input through Gm_in = 150 uS, which we chose below the planned 250 uS to keep gm1 and gm2 out of clipping within the supply-current row (doc/design_review.rst).
 
 ### Block benches
 
