@@ -27,7 +27,7 @@ pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
 # one bench at one corner
-tuning qtune noise cmfb comparator dac resonator idle:
+tuning qtune noise cmfb comparator dac resonator gmin idle:
 	$(SIM) $@ --corner $(CORNER)
 
 op:

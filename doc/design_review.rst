@@ -63,7 +63,8 @@ covering run has not been made yet says so.
        1/Gm_in.
      - Degrades tone margin
      - DAC unit current from a one-fifth gmin replica driven by IBIAS·R_ref.
-     - Row tone at every corner (0.13, 0.20 and 0.12 dB at tt, ss_cold and ff_hot on the
+     - gmin bench: the DAC drive over 0.96·Gm_in·V_FS is 0.99, 0.94 and 1.02 at tt,
+       ss_cold and ff_hot. Row tone at every corner (0.13, 0.20 and 0.12 dB on the
        schematic).
    * - R8
      - gm2 clips at its tail current while the one-bit DAC drives the resonator with a

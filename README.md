@@ -54,6 +54,9 @@ Each figure comes from `signoff sim signoff/pukres.toml BENCH --corner CORNER` o
 | dac | common-mode current left on node 1 (uA) | 0.31 | -0.13 | 0.77 |
 | dac | settled to 1 % after the falling edge (ns) | 0.76 | 0.95 | 0.59 |
 | dac | dither referred to node 2 (mV) | 36.0 | 45.7 | 30.3 |
+| gmin | Gm_in, small signal (uS) | 152.1 | 144.8 | 164.0 |
+| gmin | chord Gm at 200 mV peak differential (uS) | 146.2 | 139.1 | 157.6 |
+| gmin | DAC I1 drive over 0.96·Gm_in·V_FS (1 is exact full scale) | 0.992 | 0.945 | 1.020 |
 | resonator | gm2 small-signal Gm (uS) | 253.0 | 237.4 | 277.0 |
 | resonator | node-2 input at which gm2's incremental Gm is down 10 % (mV differential) | 329 | 329 | 327 |
 | resonator | node 1 / node 2 common mode (V) | 1.026 / 1.020 | 0.953 / 0.970 | 1.079 / 1.059 |
@@ -77,7 +80,7 @@ python3 -m pip install -r requirements.txt && make tone
 make test
 ```
 
-`make test` is what CI runs (`.ci/run`): the pytest tests of the measurement code, the pending list, and `signoff run signoff/pukres.toml` over every corner. One bench at one corner is `make BENCH CORNER=tt` or `signoff sim signoff/pukres.toml BENCH --corner tt`, for the benches tuning, qtune, noise, cmfb, tone, idle, comparator, dac, resonator and op.
+`make test` is what CI runs (`.ci/run`): the pytest tests of the measurement code, the pending list, and `signoff run signoff/pukres.toml` over every corner. One bench at one corner is `make BENCH CORNER=tt` or `signoff sim signoff/pukres.toml BENCH --corner tt`, for the benches tuning, qtune, noise, cmfb, tone, idle, gmin, comparator, dac, resonator and op.
 
 ## Layout of the repository
 
