@@ -119,8 +119,9 @@ Gm_in at 150 uS
 ---------------
 
 The peak current that gm1 and gm2 must deliver is set by the DAC, which the full scale
-ties to Gm_in·V_FS. In the sampled model it is about 3.6·I_FS at -6 dBFS whatever Gm1 and
-Gm2 are, and a degenerated pair clipped at 0.8 times that peak dropped the SNDR from 51 dB
-to 26 dB. With Gm_in at 250 uS the four tails alone would draw about 0.9 mA. We chose 150
-uS, which keeps every tail above its peak within the supply-current row, at the cost of
-noise: the node-1 sources are referred to the input through a smaller Gm_in.
+ties to Gm_in·V_FS. In the sampled loop (``model/loop.py``) it is about 3.5·I_FS at -6 dBFS
+whatever Gm1 and Gm2 are, and a limit just above that peak already cost 1.4 dB of recovered
+tone (doc/notes/resonator-clipping.md). With Gm_in at 250 uS the four tails alone would draw
+about 0.9 mA. We chose 150 uS, which keeps every tail above its peak within the
+supply-current row, at the cost of noise: the node-1 sources are referred to the input
+through a smaller Gm_in.

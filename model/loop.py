@@ -90,14 +90,15 @@ def fs4_amplitude(bits, skip=128, count=512):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("case", choices=["tone", "idle", "clip"])
+    parser.add_argument("case", choices=["tone", "idle"])
     parser.add_argument("--clocks", type=int, default=4096)
     parser.add_argument("--q", type=float, default=200.0)
     parser.add_argument("--dither", type=float, default=0.0)
     parser.add_argument("--tail", type=float, default=math.inf)
+    parser.add_argument("--gm-in", type=float, default=150e-6)
     args = parser.parse_args()
 
-    loop = Loop(q=args.q, dither=args.dither, tail=args.tail)
+    loop = Loop(gm_in=args.gm_in, q=args.q, dither=args.dither, tail=args.tail)
     if args.case == "idle":
         bits, _ = loop.run(args.clocks, amplitude_dbfs=None)
         tail = bits[args.clocks // 2:]

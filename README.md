@@ -61,7 +61,7 @@ Each figure comes from `signoff sim signoff/pukres.toml BENCH --corner CORNER` o
 | resonator | node-2 input at which gm2's incremental Gm is down 10 % (mV differential) | 329 | 329 | 327 |
 | resonator | node 1 / node 2 common mode (V) | 1.026 / 1.020 | 0.953 / 0.970 | 1.079 / 1.059 |
 
-gm2's incremental Gm is down 27 to 29 % at the 0.45 V node-2 swing of a -6 dBFS tone, while its chord Gm (current over voltage) is still 93 % of the small-signal value. The loop tolerates that at -6 dBFS (the tone rows hold at every corner), and the model will take this transfer as the plan asks.
+gm2's incremental Gm is down 27 to 29 % at the 0.45 V node-2 swing of a -6 dBFS tone, while its chord Gm (current over voltage) is still 93 % of the small-signal value. The loop tolerates that at -6 dBFS (the tone rows hold at every corner), and the behavioural model will take this transfer from the block run.
 
 ### Runs that cover design-review findings
 
