@@ -26,15 +26,13 @@ print node1_cm_v node2_cm_v
 * gm1 and its loads on node 2
 let margin_m1p_mv = (abs(@m.xdut.xreso.xm1p.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xreso.xm1p.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
 let margin_m1n_mv = (abs(@m.xdut.xreso.xm1n.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xreso.xm1n.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
-let margin_t1p_mv = (abs(@m.xdut.xreso.xt1p.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xreso.xt1p.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
-let margin_t1n_mv = (abs(@m.xdut.xreso.xt1n.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xreso.xt1n.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+let margin_t1_mv = (abs(@m.xdut.xreso.xt1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xreso.xt1.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
 let margin_l2p_mv = (abs(@m.xdut.xreso.xl2p.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xreso.xl2p.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
 let margin_l2n_mv = (abs(@m.xdut.xreso.xl2n.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xreso.xl2n.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
 * gm2 and its loads on node 1
 let margin_m2p_mv = (abs(@m.xdut.xreso.xm2p.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xreso.xm2p.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
 let margin_m2n_mv = (abs(@m.xdut.xreso.xm2n.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xreso.xm2n.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
-let margin_t2p_mv = (abs(@m.xdut.xreso.xt2p.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xreso.xt2p.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
-let margin_t2n_mv = (abs(@m.xdut.xreso.xt2n.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xreso.xt2n.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+let margin_t2_mv = (abs(@m.xdut.xreso.xt2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xreso.xt2.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
 let margin_l1p_mv = (abs(@m.xdut.xreso.xl1p.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xreso.xl1p.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
 let margin_l1n_mv = (abs(@m.xdut.xreso.xl1n.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xreso.xl1n.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
 * load bias
@@ -63,7 +61,7 @@ let margin_d2s_mv = (abs(@m.xdut.xreso.xd2s.msky130_fd_pr__pfet_01v8_lvt[vds]) -
 let margin_d2r_mv = (abs(@m.xdut.xreso.xd2r.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xreso.xd2r.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
 let margin_i2p_mv = (abs(@m.xdut.xreso.xi2p.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xreso.xi2p.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
 let margin_i2n_mv = (abs(@m.xdut.xreso.xi2n.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xreso.xi2n.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
-print margin_m1p_mv margin_m1n_mv margin_t1p_mv margin_t1n_mv margin_l2p_mv margin_l2n_mv margin_m2p_mv margin_m2n_mv margin_t2p_mv margin_t2n_mv margin_l1p_mv margin_l1n_mv margin_lb_mv margin_lbn_mv margin_qp_mv margin_qn_mv margin_tqp_mv margin_tqn_mv margin_pref_mv margin_e1s_mv margin_e1r_mv margin_te1_mv margin_d1s_mv margin_d1r_mv margin_i1p_mv margin_i1n_mv margin_e2s_mv margin_e2r_mv margin_te2_mv margin_d2s_mv margin_d2r_mv margin_i2p_mv margin_i2n_mv
+print margin_m1p_mv margin_m1n_mv margin_t1_mv margin_l2p_mv margin_l2n_mv margin_m2p_mv margin_m2n_mv margin_t2_mv margin_l1p_mv margin_l1n_mv margin_lb_mv margin_lbn_mv margin_qp_mv margin_qn_mv margin_tqp_mv margin_tqn_mv margin_pref_mv margin_e1s_mv margin_e1r_mv margin_te1_mv margin_d1s_mv margin_d1r_mv margin_i1p_mv margin_i1n_mv margin_e2s_mv margin_e2r_mv margin_te2_mv margin_d2s_mv margin_d2r_mv margin_i2p_mv margin_i2n_mv
 
 * gm2 transfer, node 2 from -0.5 V to 0.5 V differential
 tran 0.2u 100u

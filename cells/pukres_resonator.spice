@@ -1,23 +1,29 @@
 * pukres_resonator: gm-C resonator, Q enhancement with 5-bit triode control, two CMFB loops
 .subckt pukres_resonator vdd vss n1p n1n n2p n2n q4 q3 q2 q1 q0 nbias pbias
 
+* tail bias at a quarter of the nbias unit's current density, which halves the tails' Vdsat
+xtbp tailbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; the pbias unit, 10 uA
+xtbn tailbias tailbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; diode, four nbias units wide
+
 * gm1, node 1 to node 2
 xm1p n2n n1p s1p vss sky130_fd_pr__nfet_01v8_lvt w=150 l=1 ad=43.5 as=43.5 pd=300.6 ps=300.6 ; lvt near weak inversion keeps the source 0.3 V up at ss_cold, 2/gm about 0.9 kOhm
 xm1n n2p n1n s1n vss sky130_fd_pr__nfet_01v8_lvt w=150 l=1 ad=43.5 as=43.5 pd=300.6 ps=300.6 ; l=1 for output resistance, which damps the node
-xr1 s1p s1n vss sky130_fd_pr__res_high_po w=1.41 l=10.6 ; 2.7 kOhm, Gm1 = 250 uS with the pair's 2/gm
-xt1p s1p nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=13 ; 130 uA, above the 110 uA signal peak
-xt1n s1n nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=13
+xr1p s1p t1 vss sky130_fd_pr__res_high_po w=1.41 l=4.65 ; two 1.35 kOhm halves, Gm1 = 250 uS with the pair's 2/gm
+xr1n t1 s1n vss sky130_fd_pr__res_high_po w=1.41 l=4.65
+* One tail at the midpoint, so its noise reaches both sides equally and leaves as common mode.
+* Separate tails sent about 20 nV/rtHz each to the input. The price is 0.19 V of DC across each half.
+xt1 t1 tailbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=28 ; 280 uA, 140 uA a side above the 110 uA signal peak
 
 * gm2, node 2 to node 1, inverted
 xm2p n1p n2p s2p vss sky130_fd_pr__nfet_01v8_lvt w=150 l=1 ad=43.5 as=43.5 pd=300.6 ps=300.6 ; as gm1
 xm2n n1n n2n s2n vss sky130_fd_pr__nfet_01v8_lvt w=150 l=1 ad=43.5 as=43.5 pd=300.6 ps=300.6
-xr2 s2p s2n vss sky130_fd_pr__res_high_po w=1.41 l=10.6
-xt2p s2p nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=13
-xt2n s2n nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=13
+xr2p s2p t2 vss sky130_fd_pr__res_high_po w=1.41 l=4.65 ; as gm1
+xr2n t2 s2n vss sky130_fd_pr__res_high_po w=1.41 l=4.65
+xt2 t2 tailbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=28 ; 280 uA, 140 uA a side above the 110 uA signal peak
 
 * loads, 10 uA units
-* The loads supply about 88 % of what the node sinks, so the CMFB injectors always source
-* about 16 uA a side and keep their range for the load-to-tail error at every corner.
+* The loads supply 80 to 90 % of what the node sinks, so the CMFB injectors always source
+* 14 to 24 uA a side (ss_cold to ff_hot) and keep their 0 to 40 uA range for the load-to-tail error.
 xl1p n1p pload l1p vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=12 ; 120 uA for 130 uA of gm2 and 10 uA of Q pair, vsd,sat 0.11 V
 xl1n n1n pload l1n vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=12
 xrl1p vdd l1p vss sky130_fd_pr__res_high_po w=0.69 l=45.5 m=12 ; 22 kOhm a unit, 0.22 V drop cuts the load noise

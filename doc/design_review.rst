@@ -85,13 +85,16 @@ covering run has not been made yet says so.
      - Degeneration between two tails, node common mode 1.0 V, input common mode 0.9 to
        1.0 V.
      - Operating-point report at ss_cold (``make op``): every strong-inversion analog
-       device saturated, smallest margin 57 mV.
+       device saturated, smallest margin 57 mV. The resonator's transconductors later got
+       one tail at the midpoint of a split degeneration for noise (0.19 V of DC across
+       each half), and their tails keep 87 and 104 mV there; tone at ss_cold holds.
    * - R11
      - The noise table left out the node-2 referral ω0·C1/Gm1.
      - Degrades noise margin
      - Per-corner noise with the referral.
-     - Row noise at every corner. It is missed (58 nV/rtHz at tt) and stands in the
-       pending list.
+     - Row noise at every corner. It is missed (43.6 nV/rtHz at tt after two attempts,
+       doc/notes/bias-filter-noise.md and doc/notes/resonator-tail-noise.md) and stands in
+       the pending list.
    * - C1
      - At rest and Q code 0 the loop can lock into alternating bits. Calibration then reads
        almost no fs/4 energy and takes the locked code for the notch.

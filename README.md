@@ -57,16 +57,16 @@ Each figure comes from `signoff sim signoff/pukres.toml BENCH --corner CORNER` o
 | gmin | Gm_in, small signal (uS) | 152.1 | 144.8 | 164.0 |
 | gmin | chord Gm at 200 mV peak differential (uS) | 146.2 | 139.1 | 157.6 |
 | gmin | DAC I1 drive over 0.96·Gm_in·V_FS (1 is exact full scale) | 0.992 | 0.945 | 1.020 |
-| resonator | gm2 small-signal Gm (uS) | 253.0 | 237.4 | 277.0 |
-| resonator | node-2 input at which gm2's incremental Gm is down 10 % (mV differential) | 329 | 329 | 327 |
-| resonator | node 1 / node 2 common mode (V) | 1.026 / 1.020 | 0.953 / 0.970 | 1.079 / 1.059 |
+| resonator | gm2 small-signal Gm (uS) | 252.5 | 234.3 | 278.3 |
+| resonator | node-2 input at which gm2's incremental Gm is down 10 % (mV differential) | 347 | 330 | 353 |
+| resonator | node 1 / node 2 common mode (V) | 0.993 / 0.986 | 0.969 / 0.990 | 1.009 / 0.985 |
 
-gm2's incremental Gm is down 27 to 29 % at the 0.45 V node-2 swing of a -6 dBFS tone, while its chord Gm (current over voltage) is still 93 % of the small-signal value. The loop tolerates that at -6 dBFS (the tone rows hold at every corner), and the behavioural model will take this transfer from the block run.
+gm2's incremental Gm falls well below its small-signal value at the 0.45 V node-2 swing of a -6 dBFS tone (by 27 to 29 % in an earlier run of the two-tail version), while its chord Gm stays close to it. The loop tolerates that at -6 dBFS (the tone rows hold at every corner), and the behavioural model will take this transfer from the block run.
 
 ### Runs that cover design-review findings
 
 - Idle run at tt (`make idle`, input at rest, Q code 0, capacitor code 137): over 256 clocks after 128 of settling the bit stream toggles 42 times with the dither on and 44 times with it off, and the fs/4 amplitude of the Hann-windowed stream is 0.0034 of full scale with the dither on (0.0002 with it off). The stream neither sticks (R1) nor locks into alternating bits (case C1) at this corner.
-- Operating point at ss_cold (`make op`, every analog transistor of the core, 236 in all): 115 strong-inversion devices are saturated, the smallest margin being 57 mV (the load-bias unit in gmin) and 82 mV (a replica tail in the bias block), and the gm1 and gm2 tails keep 152 mV or more. 8 devices in weak inversion are saturated. The only devices in triode are two NMOS of the SR latch, which the AC operating point leaves balanced at mid-rail because the clock is held low there, and 111 switches and unused bits are off. `op_report.txt` in the run folder lists each device.
+- Operating point at ss_cold (`make op`, every analog transistor of the core, 236 in all): 115 strong-inversion devices are saturated, the smallest margin being 57 mV (the load-bias unit in gmin) and 82 mV (a replica tail in the bias block), and the shared tails of gm1 and gm2 keep 87 and 104 mV (doc/notes/resonator-tail-noise.md). 8 devices in weak inversion are saturated. The only devices in triode are two NMOS of the SR latch, which the AC operating point leaves balanced at mid-rail because the clock is held low there, and 111 switches and unused bits are off. `op_report.txt` in the run folder lists each device.
 - gm2's large-signal transfer (R8): see the resonator rows above.
 
 ## Running it
