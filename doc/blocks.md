@@ -28,7 +28,7 @@ A "Gm" here is the single-ended output current per differential input volt, i = 
 | Gm1, Gm2 | 250 uS each | C1 = 20 pF differential, so Gm/C = ω0 at 2 MHz |
 | Full scale | 200 mV peak differential | I_FS = Gm_in·V_FS = 30 uA |
 | DAC | drive I1 = 0.96·I_FS = 28.8 uA, I2 = 0.56·I1 = 16.1 uA | a steered pair of tail I gives a drive of I/2 in the convention above, so the tails are 57.6 and 32 uA, 18 and 10 unit cells of 3.2 uA |
-| gm1 and gm2 peak signal current | about 110 uA at −6 dBFS | tails of 130 uA a side |
+| gm1 and gm2 peak signal current | about 110 uA at −6 dBFS | one 280 uA tail at the midpoint of each split degeneration, 140 uA a side |
 | C2 | 10 pF fixed plus the 9-bit bank, LSB 68 fF differential | |
 
 ## Bias nets
