@@ -22,23 +22,23 @@ All figures below come from one `signoff run signoff/pukres.toml` on a clean clo
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | tone_tt: -6.02 dBFS 2.000 MHz tone, error (dB) | within ±1 | 0.13 | | | met, schematic |
-| tone: the same at every corner (dB) | within ±1 | 0.13 | 0.20 | 0.12 | met, schematic |
-| supply_current (mA) | at most 0.9 at tt | 0.826 | | | met, schematic |
-| tune_top: centre at code 0 (MHz) | at least 2.15 | 2.713 | 2.282 | 3.339 | met, schematic |
-| tune_bottom: centre at code 511 (MHz) | at most 1.85 | 1.335 | 1.109 | 1.663 | met, schematic |
-| tune_step: largest step within 1.85 to 2.15 MHz (kHz) | at most 8 | 4.12 | 6.01 | 2.63 | met, schematic |
-| q_reach: highest damped Q | at least 200 | 1081 | 1291 | 689 | met, schematic |
-| q_step: largest 1/Q step, worst of 3 mismatch samples | at most 0.005 | 0.00266 | 0.00266 | 0.00288 | met, schematic |
-| cmfb_margin: worse CMFB phase margin (deg) | at least 45 | 84.3 | 88.5 | 81.5 | met, schematic |
-| noise: input-referred at 2 MHz (nV/rtHz, from .noise) | at most 30 | 60.0 | 63.5 | 55.5 | missed, pending |
+| tone: the same at every corner (dB) | within ±1 | 0.13 | 0.17 | 0.17 | met, schematic |
+| supply_current (mA) | at most 0.9 at tt | 0.850 | | | met, schematic |
+| tune_top: centre at code 0 (MHz) | at least 2.15 | 2.706 | 2.248 | 3.352 | met, schematic |
+| tune_bottom: centre at code 511 (MHz) | at most 1.85 | 1.331 | 1.093 | 1.669 | met, schematic |
+| tune_step: largest step within 1.85 to 2.15 MHz (kHz) | at most 8 | 4.13 | 6.17 | 2.61 | met, schematic |
+| q_reach: highest damped Q | at least 200 | 1121 | 1835 | 643 | met, schematic |
+| q_step: largest 1/Q step, worst of 3 mismatch samples | at most 0.005 | 0.00273 | 0.00257 | 0.00303 | met, schematic |
+| cmfb_margin: worse CMFB phase margin (deg) | at least 45 | 89.1 | 87.5 | 89.6 | met, schematic |
+| noise: input-referred at 2 MHz (nV/rtHz, from .noise) | at most 30 | 43.6 | 43.3 | 42.6 | missed, pending |
 | agreement, sndr, cal_time, cal_loss | | | | | pending: no model yet |
 | logic_bench, logic_reset, flow rows | | | | | pending: no calibration logic yet |
 
-The tone bench picks its own codes at each corner: a trim search over AC runs finds the capacitor code nearest 2 MHz and the first damped Q code at least 0.0015 in 1/Q from the fitted zero (137 and 22 at tt, 48 and 26 at ss_cold, 301 and 19 at ff_hot in this run). The supply current is 0.743 mA at ss_cold and 0.933 mA at ff_hot, where the row does not apply. The noise figure is an estimate from .noise with the loop open and the DAC static, since ngspice has no periodic noise analysis. The spectrum of the tt tone run is `doc/plots/tone_tt.png`, written by `make tone` (`tools/spectrum.py`).
+The tone bench picks its own codes at each corner: a trim search over AC runs finds the capacitor code nearest 2 MHz and the first damped Q code at least 0.0015 in 1/Q from the fitted zero (135 and 21 at tt, 42 and 26 at ss_cold, 305 and 19 at ff_hot in this run). The supply current is 0.744 mA at ss_cold and 0.975 mA at ff_hot, where the row does not apply. The noise figure is an estimate from .noise with the loop open and the DAC static, since ngspice has no periodic noise analysis. The spectrum of the tt tone run is `doc/plots/tone_tt.png`, written by `make tone` (`tools/spectrum.py`).
 
 ![Bit-stream spectrum of the tone run at tt](doc/plots/tone_tt.png)
 
-The noise row is missed by a factor of two. The four resonator tails (about 21 nV/rtHz each, because a tail's noise leaves a pair with two tails at R/(R+2/gm)) and gmin dominate, and everything on node 1 is referred to the input through Gm_in = 150 uS, which we chose below the planned 250 uS to keep gm1 and gm2 out of clipping within the supply-current row (doc/design_review.rst).
+The noise row is missed by about 45 %. Two attempts are recorded in doc/notes/ (bias filters, then one tail at the midpoint of each resonator transconductor's degeneration, 60 to 44 nV/rtHz at tt). What remains is mostly gmin's own tails and resistor and the current sources on node 1, all referred to the input through Gm_in = 150 uS, which we chose below the planned 250 uS to keep gm1 and gm2 out of clipping within the supply-current row (doc/design_review.rst).
 
 ### Block benches
 
@@ -65,7 +65,7 @@ gm2's incremental Gm falls well below its small-signal value at the 0.45 V node-
 
 ### Runs that cover design-review findings
 
-- Idle run at tt (`make idle`, input at rest, Q code 0, capacitor code 137): over 256 clocks after 128 of settling the bit stream toggles 42 times with the dither on and 44 times with it off, and the fs/4 amplitude of the Hann-windowed stream is 0.0034 of full scale with the dither on (0.0002 with it off). The stream neither sticks (R1) nor locks into alternating bits (case C1) at this corner.
+- Idle run at tt (`make idle`, input at rest, Q code 0, capacitor code 135): over 256 clocks after 128 of settling the bit stream toggles 42 times with the dither on and 45 times with it off, and the fs/4 amplitude of the Hann-windowed stream is 0.0034 of full scale with the dither on (0.0002 with it off). The stream neither sticks (R1) nor locks into alternating bits (case C1) at this corner.
 - Operating point at ss_cold (`make op`, every analog transistor of the core, 236 in all): 115 strong-inversion devices are saturated, the smallest margin being 57 mV (the load-bias unit in gmin) and 82 mV (a replica tail in the bias block), and the shared tails of gm1 and gm2 keep 87 and 104 mV (doc/notes/resonator-tail-noise.md). 8 devices in weak inversion are saturated. The only devices in triode are two NMOS of the SR latch, which the AC operating point leaves balanced at mid-rail because the clock is held low there, and 111 switches and unused bits are off. `op_report.txt` in the run folder lists each device.
 - gm2's large-signal transfer (R8): see the resonator rows above.
 
