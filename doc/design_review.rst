@@ -64,7 +64,7 @@ covering run has not been made yet says so.
      - Degrades tone margin
      - DAC unit current from a one-fifth gmin replica driven by IBIAS·R_ref.
      - gmin bench: the DAC drive over 0.96·Gm_in·V_FS is 0.99, 0.94 and 1.02 at tt,
-       ss_cold and ff_hot. Row tone at every corner (0.13, 0.20 and 0.12 dB on the
+       ss_cold and ff_hot. Row tone at every corner (0.13, 0.17 and 0.17 dB on the
        schematic).
    * - R8
      - gm2 clips at its tail current while the one-bit DAC drives the resonator with a
@@ -72,7 +72,7 @@ covering run has not been made yet says so.
      - Blocks tone
      - Tails sized above the peak. We found the peak scales with I_FS and not with Gm1 or
        Gm2, so Gm_in was lowered to 150 uS (see below).
-     - gm2 transfer in the resonator bench (incremental Gm down 10 % at 329 mV); rows
+     - gm2 transfer in the resonator bench (incremental Gm down 10 % at 347 mV at tt); rows
        tone_tt and tone.
    * - R9
      - Weights 0.70 and 0.10 give a peak NTF of 3.3 and lose SNDR.
