@@ -5,7 +5,7 @@ PYTHON ?= python3
 SIM := signoff sim $(CONFIG)
 TONE_DIR := build/signoff/pukres.sim.tone/spec/tone/$(CORNER)
 
-.PHONY: all tone test pytest signoff pending tuning qtune noise cmfb comparator dac resonator idle op corners clean
+.PHONY: all tone test pytest signoff pending tuning qtune noise cmfb comparator dac resonator idle op sndr corners clean
 
 all: tone
 
@@ -32,6 +32,10 @@ tuning qtune noise cmfb comparator dac resonator gmin idle:
 
 op:
 	$(SIM) op --corner ss_cold
+
+# in-band SNDR of the transistor loop, about an hour a corner, outside CI
+sndr:
+	signoff sim records/pukres_records.toml sndr --corner $(CORNER)
 
 # every bench at the three corners, for the records in the README
 corners:

@@ -1,6 +1,7 @@
 """Figures from pukres simulation output."""
 
 import math
+import re
 from pathlib import Path
 from typing import Mapping, NamedTuple, Optional, Sequence, Union
 
@@ -279,3 +280,123 @@ def pick_q_code(inv_q_by_code: Union[Mapping[int, float], Sequence[float]], marg
         if inv_q[code] > 0 and slope * (code - zero) >= margin:
             return QCodePick(code, float(zero))
     raise ValueError(f"no damped Q code lies {margin} in 1/Q from the zero at code {zero:.2f}")
+
+
+# in-band SNDR of a bit stream
+
+class Sndr(NamedTuple):
+    sndr_db: float
+    amplitude: float
+    noise_power: float
+
+
+def in_band_sndr(bits: Sequence[float], frequency: float, clock: float, centre: float, band: float,
+                 skip: int, count: int) -> Sndr:
+    """SNDR of a tone at `frequency` within `band` around `centre`, from `skip` on.
+
+    A stream of 0 and 1 is read as -1 and +1.
+
+    The tone (with a DC term) is fitted by least squares over the window and
+    removed, and the residual's in-band power is summed from a Hann-windowed
+    spectrum. Harmonics are not removed, so they count as distortion.
+    """
+    stream = np.asarray(bits, dtype=float)
+    if not np.all(np.isfinite(stream)):
+        raise ValueError("stream holds values that are not finite")
+    if set(np.unique(stream)) <= {0.0, 1.0}:
+        stream = 2 * stream - 1
+    if len(stream) < skip + count:
+        raise ValueError(f"{len(stream)} bits, need {skip + count}")
+    if abs(frequency - centre) >= band / 2:
+        raise ValueError(f"tone at {frequency:.6g} Hz lies outside the band")
+    resolution = clock / count
+    if band < 4 * resolution:
+        raise ValueError(f"{count} clocks resolve {resolution:.4g} Hz, too coarse for a {band:.4g} Hz band")
+
+    x = stream[skip:skip + count]
+    n = np.arange(skip, skip + count)
+    phase = 2 * np.pi * frequency / clock * n
+    basis = np.stack([np.cos(phase), np.sin(phase), np.ones(count)], axis=1)
+    coefficients = np.linalg.lstsq(basis, x, rcond=None)[0]
+    residual = x - basis @ coefficients
+    amplitude = float(math.hypot(coefficients[0], coefficients[1]))
+
+    # one-sided in-band power of the residual
+    window = np.hanning(count)
+    spectrum = np.abs(np.fft.rfft(residual * window)) ** 2 / (count * np.sum(window ** 2))
+    bins = np.arange(len(spectrum)) * resolution
+    in_band = np.abs(bins - centre) <= band / 2
+    noise_power = float(2 * np.sum(spectrum[in_band]))
+    if not noise_power > 0:
+        raise ValueError("no in-band noise power")
+    return Sndr(10 * math.log10(amplitude ** 2 / 2 / noise_power), amplitude, noise_power)
+
+
+# per-device noise
+
+NOISE_PART = re.compile(r"(\.(1overf|id|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb|rd|rg|rs)|_thermal|_1overf)$")
+
+
+def read_ascii_raw(path: Union[str, Path]):
+    """Vector names and a points-by-vectors array from an ngspice ASCII raw file of real data."""
+    path = Path(path)
+    lines = path.read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        first = lines.index("Variables:") + 1
+        start = lines.index("Values:") + 1
+    except (StopIteration, ValueError):
+        raise ValueError(f"{path}: not an ngspice ASCII raw file") from None
+    names = [line.split()[1] for line in lines[first:first + count]]
+    numbers = []
+    for line in lines[start:]:
+        fields = line.split()
+        if fields:
+            try:
+                numbers.append(float(fields[-1]))
+            except ValueError:
+                raise ValueError(f"{path}: not a number: {line.strip()!r}") from None
+    if len(names) != count or len(numbers) != count * points:
+        raise ValueError(f"{path}: {len(numbers)} values for {count} vectors at {points} points")
+    values = np.array(numbers).reshape(points, count)
+    if not np.all(np.isfinite(values)):
+        raise ValueError(f"{path}: values that are not finite")
+    return names, values
+
+
+def noise_by_instance(names: Sequence[str], values: np.ndarray, point: int) -> dict:
+    """Input-referred density of every noisy instance at one point (V/rtHz), from `noise ... 1`.
+
+    Each instance's total output density is divided by the gain that the totals
+    give, onoise_spectrum over inoise_spectrum. An instance path has the
+    dots of the netlist (xdut.xgmin.xmt1).
+    """
+    row = dict(zip(names, values[point]))
+    for total in ("onoise_spectrum", "inoise_spectrum"):
+        if total not in row:
+            raise ValueError(f"no {total} in the noise plot")
+    if not row["inoise_spectrum"] > 0:
+        raise ValueError("input-referred noise is not positive")
+    gain = row["onoise_spectrum"] / row["inoise_spectrum"]
+
+    power: dict = {}
+    for name, density in row.items():
+        if not name.startswith("onoise") or name == "onoise_spectrum" or NOISE_PART.search(name):
+            continue
+        if density < 0:
+            raise ValueError(f"{name} has negative noise")
+        path = re.sub(r"^onoise[._]", "", name)
+        parts = path.split(".")
+        if parts[0] in ("m", "r", "q", "d") and len(parts) > 1:
+            parts = parts[1:-1] if parts[0] == "m" else parts[1:]
+        if parts[-1] in ("rbody", "rhead"):
+            parts = parts[:-1]
+        instance = ".".join(parts)
+        power[instance] = power.get(instance, 0.0) + (density / gain) ** 2
+    if not power:
+        raise ValueError("the noise plot holds no device spectra (noise ... 1 missing?)")
+    total = math.sqrt(sum(power.values()))
+    if abs(total / row["inoise_spectrum"] - 1) > 0.01:
+        raise ValueError(f"device spectra add up to {total:.4g}, not the total {row['inoise_spectrum']:.4g}")
+    return {instance: math.sqrt(value) for instance, value in power.items()}

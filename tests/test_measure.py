@@ -4,7 +4,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from pukres.measure import (average_supply_current, fit_resonance, fs4_tone, pick_cap_code, pick_q_code,
+from pukres.measure import (average_supply_current, fit_resonance, fs4_tone, in_band_sndr, noise_by_instance,
+                            pick_cap_code, pick_q_code, read_ascii_raw,
                             qtune_figures, read_ac, read_tran, rising_edges, sample_before_edges,
                             tone_error_db, tuning_figures)
 
@@ -289,3 +290,84 @@ def test_tran_reader():
     assert values[:, 2] == pytest.approx([-1e-4, -5e-4, -3e-4])
     with pytest.raises(ValueError):
         read_tran(CASES / "tran_bit_clk_idd.txt", 2)
+
+
+# in-band SNDR
+
+def noisy_tone(amplitude, sigma, count, frequency=2.004e6, clock=8e6, seed=3):
+    n = np.arange(count)
+    noise = np.random.default_rng(seed).normal(0.0, sigma, count)
+    return amplitude * np.sin(2 * np.pi * frequency / clock * n + 0.7) + noise
+
+
+@pytest.mark.parametrize("amplitude,sigma", [(0.5, 0.01), (0.5, 0.1), (0.1, 0.003)])
+def test_sndr_of_white_noise(amplitude, sigma):
+    # white noise puts 20 kHz / 4 MHz of its power in the band
+    expected = 10 * math.log10(amplitude**2 / 2 / (sigma**2 * 20e3 / 4e6))
+    stream = noisy_tone(amplitude, sigma, 65536)
+    result = in_band_sndr(stream, 2.004e6, 8e6, 2e6, 20e3, 1024, 64512)
+    assert abs(result.amplitude / amplitude - 1) < 0.02
+    assert abs(result.sndr_db - expected) < 1.0
+
+
+def test_sndr_counts_an_in_band_spur():
+    count = 6144
+    n = np.arange(count)
+    tone = 0.5 * np.sin(2 * np.pi * 2.004e6 / 8e6 * n)
+    spur = 0.005 * np.sin(2 * np.pi * 1.996e6 / 8e6 * n)
+    floor = noisy_tone(0.0, 1e-4, count)
+    result = in_band_sndr(tone + spur + floor, 2.004e6, 8e6, 2e6, 20e3, 2048, 4096)
+    assert abs(result.sndr_db - 40.0) < 0.5
+    # the same spur outside the band is not counted
+    far = 0.005 * np.sin(2 * np.pi * 2.1e6 / 8e6 * n)
+    assert in_band_sndr(tone + far + floor, 2.004e6, 8e6, 2e6, 20e3, 2048, 4096).sndr_db > 60
+
+
+def test_sndr_reads_bits():
+    bits = bandpass_modulator(0.5, 6144)
+    result = in_band_sndr((bits + 1) / 2, 2e6, 8e6, 2e6, 20e3, 2048, 4096)
+    assert abs(db(result.amplitude / 0.5)) < 0.1
+    assert result.sndr_db > 30
+
+
+def test_sndr_refuses_bad_input():
+    with pytest.raises(ValueError):
+        in_band_sndr(np.ones(1000), 2.004e6, 8e6, 2e6, 20e3, 2048, 4096)
+    garbled = noisy_tone(0.5, 0.01, 6144)
+    garbled[3000] = np.nan
+    with pytest.raises(ValueError):
+        in_band_sndr(garbled, 2.004e6, 8e6, 2e6, 20e3, 2048, 4096)
+    with pytest.raises(ValueError):
+        in_band_sndr(noisy_tone(0.5, 0.01, 6144), 2.004e6, 8e6, 2e6, 20e3, 2048, 256)
+    with pytest.raises(ValueError):
+        in_band_sndr(noisy_tone(0.5, 0.01, 6144), 2.05e6, 8e6, 2e6, 20e3, 2048, 4096)
+
+
+# per-device noise
+
+def test_noise_by_instance_groups_and_refers():
+    names, values = read_ascii_raw(CASES / "noise_devices.raw")
+    table = noise_by_instance(names, values, 1)
+    assert set(table) == {"xdut.xgmin.xmt1", "xdut.xreso.xr1p", "rsp"}
+    assert abs(table["xdut.xgmin.xmt1"] - 3e-9) < 1e-12
+    assert abs(table["xdut.xreso.xr1p"] - 4e-9) < 1e-12
+    assert table["rsp"] == 0
+
+
+def test_noise_by_instance_refuses_a_short_sum(tmp_path):
+    names, values = read_ascii_raw(CASES / "noise_devices.raw")
+    values = values.copy()
+    values[1, names.index("onoise_r.xdut.xreso.xr1p.rbody")] = 0
+    with pytest.raises(ValueError):
+        noise_by_instance(names, values, 1)
+    with pytest.raises(ValueError):
+        noise_by_instance(names[:2], values[:, :2], 1)
+
+
+def test_read_ascii_raw_refuses_garbage(tmp_path):
+    truncated = tmp_path / "short.raw"
+    truncated.write_text("\n".join((CASES / "noise_devices.raw").read_text().splitlines()[:-3]))
+    with pytest.raises(ValueError):
+        read_ascii_raw(truncated)
+    with pytest.raises(ValueError):
+        read_ascii_raw(CASES / "ac_garbled.txt")
