@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Spectrum of a tone run's bit stream: python3 tools/spectrum.py bits.txt out.png"""
+"""Spectrum of a tone run's bit stream: python3 tools/spectrum.py bits.txt out.png [SETTLE WINDOW]"""
 import sys
 from pathlib import Path
 
@@ -14,20 +14,20 @@ WINDOW = 512
 CLOCK = 8e6
 
 
-def main(bits_path, png_path):
+def main(bits_path, png_path, settle=SETTLE, window_length=WINDOW):
     samples = read_wrdata(bits_path, 2)
     bits = 2 * samples[:, 1] - 1
-    if len(bits) < SETTLE + WINDOW:
-        raise SystemExit(f"spectrum: {len(bits)} samples, need {SETTLE + WINDOW}")
+    if len(bits) < settle + window_length:
+        raise SystemExit(f"spectrum: {len(bits)} samples, need {settle + window_length}")
 
-    amplitude = fs4_tone(bits, skip=SETTLE, count=WINDOW)
+    amplitude = fs4_tone(bits, skip=settle, count=window_length)
     print(f"recovered amplitude {amplitude:.4f} of full scale, "
           f"{tone_error_db(amplitude):+.2f} dB against -6.02 dBFS")
 
     # Hann spectrum in dBFS: an fs/4 component of amplitude 1 reads 0 dBFS
-    window = np.hanning(WINDOW)
-    spectrum = np.fft.rfft(bits[SETTLE:SETTLE + WINDOW] * window) * 2 / window.sum()
-    frequency = np.fft.rfftfreq(WINDOW, 1 / CLOCK)
+    window = np.hanning(window_length)
+    spectrum = np.fft.rfft(bits[settle:settle + window_length] * window) * 2 / window.sum()
+    frequency = np.fft.rfftfreq(window_length, 1 / CLOCK)
     level = 20 * np.log10(np.maximum(np.abs(spectrum), 1e-12))
 
     import matplotlib
@@ -38,7 +38,7 @@ def main(bits_path, png_path):
     axes.plot(frequency / 1e6, level, linewidth=0.8)
     axes.axvline(2.0, color="grey", linewidth=0.5, linestyle=":")
     axes.set_xlabel("frequency (MHz)")
-    axes.set_ylabel("level (dBFS, Hann, 512 clocks)")
+    axes.set_ylabel(f"level (dBFS, Hann, {window_length} clocks)")
     axes.set_ylim(-100, 5)
     axes.set_xlim(0, CLOCK / 2e6)
     axes.set_title(f"-6.02 dBFS at 2.000 MHz, recovered {20 * np.log10(amplitude):.2f} dBFS")
@@ -49,6 +49,6 @@ def main(bits_path, png_path):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        raise SystemExit("usage: spectrum.py BITS PNG")
-    main(sys.argv[1], sys.argv[2])
+    if len(sys.argv) not in (3, 5):
+        raise SystemExit("usage: spectrum.py BITS PNG [SETTLE WINDOW]")
+    main(sys.argv[1], sys.argv[2], *(int(value) for value in sys.argv[3:]))

@@ -2,6 +2,8 @@
 """tone command bench: -6 dBFS 2 MHz tone through the transistor core at trimmed codes."""
 
 import argparse
+import os
+import shlex
 import sys
 from pathlib import Path
 
@@ -25,7 +27,10 @@ def main() -> int:
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--codes", nargs=2, type=int, metavar=("CAP", "Q"),
                         help="run the transient at these codes, without the trim search")
-    args = parser.parse_args()
+    parser.add_argument("--settle", type=int, default=SETTLE)
+    parser.add_argument("--window", type=int, default=WINDOW)
+    # make tone passes its TONE_ARGS through the environment, because signoff runs the command as configured
+    args = parser.parse_args(sys.argv[1:] + shlex.split(os.environ.get("PUKRES_TONE_ARGS", "")))
     env = environment()
 
     # codes at this corner
@@ -39,12 +44,13 @@ def main() -> int:
 
     # transient of the closed loop, dither off
     params = {"ain": FULL_SCALE * 10 ** (DBFS / 20), "fin": FIN}
+    clocks = args.settle + args.window
     run = run_closed_loop(env, "tone", "pukres core, -6 dBFS 2 MHz tone", cap_code, q_code, params,
-                          dither_sources(env, SETTLE + WINDOW, enabled=False), SETTLE + WINDOW)
+                          dither_sources(env, clocks, enabled=False), clocks)
 
     # figures
-    amplitude = fs4_tone(run.bits, skip=SETTLE, count=WINDOW)
-    toggles = int(np.count_nonzero(np.diff(run.bits[SETTLE:SETTLE + WINDOW])))
+    amplitude = fs4_tone(run.bits, skip=args.settle, count=args.window)
+    toggles = int(np.count_nonzero(np.diff(run.bits[args.settle:clocks])))
     idd = average_supply_current(run.time, run.supply, RESET_RELEASE)
 
     print(f"error_db = {tone_error_db(amplitude, DBFS):.4f}")
