@@ -28,7 +28,7 @@ repeat 512
   alter vcap_b3 dc = $supply_value * (floor(c / 8) - 2 * floor(c / 16))
   alter vcap_b4 dc = $supply_value * (floor(c / 16) - 2 * floor(c / 32))
   alter vcap_b5 dc = $supply_value * (floor(c / 32) - 2 * floor(c / 64))
-  ac dec 100 1meg 3.6meg
+  ac dec 100 0.8meg 4.5meg
   wrdata ac_cap_{$code}.txt v(xdut.n2p)-v(xdut.n2n)
   let c = c + 1
   set code = "$&c"

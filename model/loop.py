@@ -82,8 +82,8 @@ class Loop:
             return 0.0
         return limit * math.tanh(current / limit) - current
 
-    def run(self, clocks, amplitude_dbfs=-6.02, frequency=CARRIER, state=(0.0, 0.0, 0.0)):
-        """Bits (+-1), and the peak node voltages and transconductor currents."""
+    def run(self, clocks, amplitude_dbfs=-6.02, frequency=CARRIER, state=(0.0, 0.0, 0.0), peak_from=0):
+        """Bits (+-1), and the peak node voltages and transconductor currents from clock `peak_from` on."""
         amplitude = FULL_SCALE * 10 ** (amplitude_dbfs / 20) if amplitude_dbfs is not None else 0.0
         random = np.random.default_rng(self.seed)
         x = np.array(state, dtype=float)
@@ -103,6 +103,8 @@ class Loop:
                 u = np.array([self.gm_in * vin + self.i1 * dac - self.excess(i2, self.limit2),
                               self.i2 * dac + self.excess(i1, self.limit1)])
                 x = self.phi @ x + self.gamma @ u
+                if n < peak_from:
+                    continue
                 peak["v1"] = max(peak["v1"], abs(x[0]))
                 peak["v2"] = max(peak["v2"], abs(x[1]))
                 peak["i1"] = max(peak["i1"], abs(i1 + self.excess(i1, self.limit1)))
@@ -157,7 +159,7 @@ def main():
         print(f"alternating_share = {float(np.mean(tail[1:] != tail[:-1])):.3f}")
         print(f"fs4_amplitude = {fs4_tone(bits, skip=clocks // 2, count=512):.4f}")
     elif args.case == "tone":
-        bits, peak = loop.run(args.clocks or 640, args.dbfs, CARRIER)
+        bits, peak = loop.run(args.clocks or 640, args.dbfs, CARRIER, peak_from=128)
         amplitude = fs4_tone(bits)
         print(f"amplitude = {amplitude:.4f}")
         print(f"error_db = {20 * math.log10(amplitude) - args.dbfs:.3f}")
@@ -167,7 +169,7 @@ def main():
         print(f"peak_gm2_ua = {peak['i2'] * 1e6:.1f}")
     else:
         settle, window = 2048, args.clocks or 8192
-        bits, peak = loop.run(settle + window, args.dbfs, args.frequency)
+        bits, peak = loop.run(settle + window, args.dbfs, args.frequency, peak_from=settle)
         result = in_band_sndr(bits, args.frequency, CLOCK, CARRIER, BAND, settle, window)
         print(f"sndr_db = {result.sndr_db:.2f}")
         print(f"peak_node1_mv = {peak['v1'] * 1e3:.0f}")

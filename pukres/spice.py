@@ -200,6 +200,15 @@ class ClosedLoop:
     supply: np.ndarray
     edges: np.ndarray
     bits: np.ndarray
+    node1: np.ndarray
+    node2: np.ndarray
+
+    def node_peaks(self, after: float):
+        """Peak differential node-1 and node-2 voltages from `after` on (V)."""
+        keep = self.time >= after
+        if np.count_nonzero(keep) < 2:
+            raise ValueError("no node voltages after the settling time")
+        return float(np.max(np.abs(self.node1[keep]))), float(np.max(np.abs(self.node2[keep])))
 
 
 def dither_sources(env: Environment, clocks: int, enabled: bool, seed: int = 1) -> List[str]:
@@ -223,18 +232,18 @@ def run_closed_loop(env: Environment, name: str, title: str, cap_code: int, q_co
     stop = FIRST_EDGE + last_edge * PERIOD + 1e-9
     output = env.run_dir / f"{name}_tran.txt"
     control = [f"alter v{pin} dc = {level * env.vdd:.6g}" for pin, level in code_levels(cap_code, q_code).items()]
-    control += ["save v(bit) v(clk) vdd#branch",
+    control += ["save v(bit) v(clk) vdd#branch v(xdut.n1p) v(xdut.n1n) v(xdut.n2p) v(xdut.n2n)",
                 f"tran {STEP:.6g} {stop:.9g} 0 {MAX_STEP:.6g}",
-                f"wrdata {output.name} v(bit) v(clk) i(vdd)"]
+                f"wrdata {output.name} v(bit) v(clk) i(vdd) v(xdut.n1p)-v(xdut.n1n) v(xdut.n2p)-v(xdut.n2n)"]
     deck = write_deck(env.run_dir / f"{name}.sp", title, env, TRAN_FIXTURE,
                       {**params, "trst": RESET_RELEASE}, control, extra=[*sources, ".options klu"])
     run_ngspice(deck, env, [output])
-    time, values = read_tran(output, 3)
-    bit, clock, supply = values.T
+    time, values = read_tran(output, 5)
+    bit, clock, supply, node1, node2 = values.T
 
     edges = FIRST_EDGE + PERIOD * np.arange(FIRST_SAMPLED_EDGE, last_edge + 1)
     bits = sample_before_edges(time, bit, clock, edges, env.vdd, SAMPLE_LEAD)
     with open(env.run_dir / f"{name}_bits.txt", "w") as stream:
         for sample_time, value in zip(edges - SAMPLE_LEAD, bits):
             stream.write(f"{sample_time:.9e} {value}\n")
-    return ClosedLoop(time, supply, edges, np.asarray(bits))
+    return ClosedLoop(time, supply, edges, np.asarray(bits), node1, node2)

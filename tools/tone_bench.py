@@ -52,6 +52,7 @@ def main() -> int:
     amplitude = fs4_tone(run.bits, skip=args.settle, count=args.window)
     toggles = int(np.count_nonzero(np.diff(run.bits[args.settle:clocks])))
     idd = average_supply_current(run.time, run.supply, RESET_RELEASE)
+    node1_peak, node2_peak = run.node_peaks(run.edges[args.settle])
 
     print(f"error_db = {tone_error_db(amplitude, DBFS):.4f}")
     print(f"idd_ma = {idd * 1e3:.4f}")
@@ -59,6 +60,8 @@ def main() -> int:
     print(f"cap_code = {cap_code}")
     print(f"q_code = {q_code}")
     print(f"toggles = {toggles}")
+    print(f"node1_peak_mv = {node1_peak * 1e3:.1f}")
+    print(f"node2_peak_mv = {node2_peak * 1e3:.1f}")
     return 0
 
 
