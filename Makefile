@@ -9,7 +9,7 @@ TONE_SETTLE ?= 128
 TONE_WINDOW ?= 512
 TONE_PLOT ?= doc/plots/tone_$(CORNER).png
 
-.PHONY: all tone test pytest signoff pending tuning qtune noise cmfb comparator dac resonator idle op sndr corners clean
+.PHONY: all tone test pytest signoff pending tuning qtune noise cmfb comparator dac resonator idle op sndr corners crossings comparator_offset clean
 
 all: tone
 
@@ -43,6 +43,22 @@ op:
 # in-band SNDR of the transistor loop, about an hour a corner, outside CI
 sndr:
 	signoff sim records/pukres_records.toml sndr --corner $(CORNER)
+
+# comparator offset and hysteresis referred to node 2, with mismatch samples, outside CI
+comparator_offset:
+	signoff sim records/pukres_records.toml comparator_offset --corner tt,ss_cold,ff_hot --samples 5
+
+# block benches, tuning, Q and tone at the crossings of the specification's ranges, outside CI
+# Rows that miss there make signoff sim exit non-zero; the table records them, and a run that
+# printed no figure fails the target.
+CROSSINGS := ff_lowv_hot,ss_highv_cold,ss_fastrc_cold,ff_fastrc_cold,ff_slowrc_hot,ss_slowrc_hot
+CROSSING_BENCHES := comparator dac gmin resonator cmfb noise tuning qtune tone
+crossings:
+	mkdir -p build/crossings
+	for bench in $(CROSSING_BENCHES); do \
+	  signoff sim records/crossings.toml $$bench --corner $(CROSSINGS) -j 6 --out build/crossings/$$bench \
+	    > build/crossings/$$bench.log 2>&1; echo "$$bench: signoff sim exit $$?"; done
+	$(PYTHON) tools/crossings.py build/crossings $(CROSSINGS) $(CROSSING_BENCHES) > doc/crossings.md
 
 # every bench at the three corners, for the records in the README
 corners:

@@ -2,10 +2,11 @@
 
 * k LSB cells: one MIM a side, bottom plates joined by a switch and tied to vss while on
 * The weight k goes on every device as m, because ngspice does not pass an m given on this
-* subcircuit's instance down to the kit's subcircuits.
+* subcircuit's instance down to the kit's subcircuits. The MIMs also take mult = k, because the
+* kit sizes a MIM's mismatch by its own mult and not by m.
 .subckt pukres_capbank_cell vss top_p top_n gate k=1
-xcp top_p bottom_p sky130_fd_pr__cap_mim_m3_1 w=8.1 l=8.1 m={k} ; 136 fF a side, 68 fF differential
-xcn top_n bottom_n sky130_fd_pr__cap_mim_m3_1 w=8.1 l=8.1 m={k}
+xcp top_p bottom_p sky130_fd_pr__cap_mim_m3_1 w=8.25 l=8.25 m={k} mult={k} ; 141 fF a side, 71 fF differential, 9 bits reach 1.83 MHz with res and cap low at -40 C
+xcn top_n bottom_n sky130_fd_pr__cap_mim_m3_1 w=8.25 l=8.25 m={k} mult={k}
 xms bottom_p gate bottom_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 m={k} ; 0.6 kOhm, the LSB's own Q stays near 2000
 xmp bottom_p gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m={k} ; minimum, only holds the plates at vss
 xmn bottom_n gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m={k}

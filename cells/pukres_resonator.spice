@@ -126,8 +126,8 @@ xi2n n2n cmctl2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=1
 * C1 and the fixed part of C2, top plates alternated so each node sees half the bottom plates
 xc1a n1p n1n sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=10 ; 20 x 0.98 pF, C1 = 19.6 pF
 xc1b n1n n1p sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=10
-xc2a n2p n2n sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2 m=5 ; 10 x 0.91 pF, puts code 0 near 2.3 MHz at ss_cold
-xc2b n2n n2p sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2 m=5
+xc2a n2p n2n sky130_fd_pr__cap_mim_m3_1 w=19.9 l=19.9 m=5 ; 10 x 0.80 pF, 138 bank LSBs with the parasitics, code 0 at 2.16 MHz with res and cap high at 85 C
+xc2b n2n n2p sky130_fd_pr__cap_mim_m3_1 w=19.9 l=19.9 m=5
 
 * estimated wire load
 cw1p n1p vss 200f

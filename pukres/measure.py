@@ -400,3 +400,41 @@ def noise_by_instance(names: Sequence[str], values: np.ndarray, point: int) -> d
     if abs(total / row["inoise_spectrum"] - 1) > 0.01:
         raise ValueError(f"device spectra add up to {total:.4g}, not the total {row['inoise_spectrum']:.4g}")
     return {instance: math.sqrt(value) for instance, value in power.items()}
+
+
+# comparator offset and hysteresis
+
+class Thresholds(NamedTuple):
+    offset: float
+    hysteresis: float
+
+
+def threshold(inputs: np.ndarray, decisions: np.ndarray) -> float:
+    """Input at which the decisions change from 0 to 1, by the fewest wrong decisions."""
+    order = np.argsort(inputs)
+    values, ones = inputs[order], decisions[order].astype(int)
+    if ones.all() or not ones.any():
+        raise ValueError("the decisions do not change over the inputs")
+    # wrong decisions for a threshold between values[k-1] and values[k]: ones below, zeros above
+    wrong = np.concatenate([[0], np.cumsum(ones)]) + np.concatenate([np.cumsum((1 - ones)[::-1])[::-1], [0]])
+    best = np.flatnonzero(wrong == wrong.min())
+    cuts = [(values[k - 1] + values[k]) / 2 if 0 < k < len(values) else values[min(k, len(values) - 1)]
+            for k in best]
+    return float(np.mean(cuts))
+
+
+def comparator_thresholds(inputs: Sequence[float], decisions: Sequence[int]) -> Thresholds:
+    """Offset and hysteresis from a stream of sampled inputs and the decision on each.
+
+    The threshold is found separately after a 0 and after a 1. The offset is
+    their mean, and the hysteresis their difference, positive when the
+    comparator leans towards its previous decision.
+    """
+    x = np.asarray(inputs, dtype=float)
+    d = np.asarray(decisions, dtype=int)
+    if x.shape != d.shape or len(x) < 3:
+        raise ValueError("inputs and decisions differ in length, or are too few")
+    if not np.all(np.isin(d, (0, 1))):
+        raise ValueError("decisions are not 0 or 1")
+    after = {previous: threshold(x[1:][d[:-1] == previous], d[1:][d[:-1] == previous]) for previous in (0, 1)}
+    return Thresholds((after[0] + after[1]) / 2, after[0] - after[1])

@@ -4,7 +4,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from pukres.measure import (average_supply_current, fit_resonance, fs4_tone, in_band_sndr, noise_by_instance,
+from pukres.measure import (average_supply_current, comparator_thresholds, fit_resonance, fs4_tone, in_band_sndr,
+                            noise_by_instance,
                             pick_cap_code, pick_q_code, read_ascii_raw,
                             qtune_figures, read_ac, read_tran, rising_edges, sample_before_edges,
                             tone_error_db, tuning_figures)
@@ -371,3 +372,34 @@ def test_read_ascii_raw_refuses_garbage(tmp_path):
         read_ascii_raw(truncated)
     with pytest.raises(ValueError):
         read_ascii_raw(CASES / "ac_garbled.txt")
+
+
+# comparator offset and hysteresis
+
+def toy_comparator(inputs, offset, hysteresis):
+    decisions, previous = [], 0
+    for value in inputs:
+        # after a 1 the threshold drops by the hysteresis
+        level = offset + (hysteresis / 2 if previous == 0 else -hysteresis / 2)
+        previous = int(value > level)
+        decisions.append(previous)
+    return decisions
+
+
+@pytest.mark.parametrize("offset,hysteresis", [(0.5e-3, 0.5e-3), (-1.2e-3, 0.0), (0.0, -0.5e-3), (1.5e-3, 1.0e-3)])
+def test_comparator_thresholds_of_a_known_comparator(offset, hysteresis):
+    # a slow envelope on a carrier at 0.3 of the clock, as in benches/comparator_offset.sp
+    n = np.arange(300)
+    inputs = 6e-3 * np.sin(2 * np.pi * n / 300) * np.sin(0.6 * np.pi * n + 0.3)
+    result = comparator_thresholds(inputs, toy_comparator(inputs, offset, hysteresis))
+    assert abs(result.offset - offset) < 0.15e-3
+    assert abs(result.hysteresis - hysteresis) < 0.2e-3
+
+
+def test_comparator_thresholds_refuse_what_cannot_be_judged():
+    with pytest.raises(ValueError):
+        comparator_thresholds([1e-3, 2e-3, 3e-3, 4e-3], [1, 1, 1, 1])
+    with pytest.raises(ValueError):
+        comparator_thresholds([1e-3, 2e-3, 3e-3], [0, 1, 2])
+    with pytest.raises(ValueError):
+        comparator_thresholds([1e-3, 2e-3], [0, 1, 0])

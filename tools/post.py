@@ -5,9 +5,12 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from pukres.measure import fit_resonance, read_ac, tuning_figures  # noqa: E402
+from pukres.measure import (comparator_thresholds, fit_resonance, read_ac, read_tran,  # noqa: E402
+                            sample_before_edges, tuning_figures)
 
 
 def tuning(run_dir: Path) -> None:
@@ -29,8 +32,38 @@ def tuning(run_dir: Path) -> None:
     print(f"fc_bottom_mhz = {figures.fc_bottom / 1e6:.6f}")
     print(f"step_max_khz = {figures.step_max / 1e3:.4f}")
 
+    # thermometer transitions against the steps of the codes either side
+    transitions = thermometer_steps(fc)
+    print(f"msb_step_max_khz = {max(step for step, _ in transitions) / 1e3:.4f}")
+    print(f"msb_step_error_max = {max(abs(error) for _, error in transitions):.4f}")
 
-POSTS = {"tuning": tuning}
+
+def thermometer_steps(fc):
+    """Step at each thermometer transition, and its error against the mean of the eight steps around it."""
+    result = []
+    for unit in range(1, 8):
+        code = 64 * unit
+        step = fc[code - 1] - fc[code]
+        around = [fc[other - 1] - fc[other] for other in range(code - 4, code + 5) if other != code]
+        result.append((step, step / np.mean(around) - 1))
+    return result
+
+
+def comparator_offset(run_dir: Path) -> None:
+    # the decision on the input sampled at rising edge k is on bit before edge k + 1
+    time, values = read_tran(run_dir / "comparator_offset.txt", 3)
+    clock, node2, bit = values.T
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    period, first = 125e-9, 62.5e-9
+    edges = first + period * np.arange(8, int((time[-1] - first) / period))
+    decisions = sample_before_edges(time, bit, clock, edges[1:], vdd)
+    inputs = np.interp(edges[:-1], time, node2)
+    result = comparator_thresholds(inputs, decisions)
+    print(f"offset_mv = {result.offset * 1e3:.4f}")
+    print(f"hysteresis_mv = {result.hysteresis * 1e3:.4f}")
+
+
+POSTS = {"tuning": tuning, "comparator_offset": comparator_offset}
 
 
 def main(argv) -> int:
