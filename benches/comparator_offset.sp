@@ -4,12 +4,12 @@ xdut vdd 0 inp inn dp dn clk rst_n bit bitb pukres_comparator
 
 vdd vdd 0 {vdd}
 
-* node 2 stand-in: a 20 mV peak differential envelope that crosses zero upwards at 1 us and
+* node 2 stand-in: a 60 mV peak differential envelope that crosses zero upwards at 1 us and
 * downwards at 19.75 us, on a 2.4 MHz carrier. At 0.3 of the clock the carrier's phase moves 108
 * degrees a sample, so small inputs of either sign follow decisions of either value. The envelope
-* covers about three sigma of the mismatch offset, which reached beyond 5.5 mV.
-bsp sp 0 v = 1.0 + 10m * sin(2 * pi * 26.667k * (time - 1u)) * sin(2 * pi * 2.4meg * time)
-bsn sn 0 v = 1.0 - 10m * sin(2 * pi * 26.667k * (time - 1u)) * sin(2 * pi * 2.4meg * time)
+* covers five sigma of the mismatch offset (one sample at ff_hot went beyond 10 mV).
+bsp sp 0 v = 1.0 + 30m * sin(2 * pi * 26.667k * (time - 1u)) * sin(2 * pi * 2.4meg * time)
+bsn sn 0 v = 1.0 - 30m * sin(2 * pi * 26.667k * (time - 1u)) * sin(2 * pi * 2.4meg * time)
 rsp sp inp 1k
 rsn sn inn 1k
 cnp inp 0 20p

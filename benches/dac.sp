@@ -1,15 +1,27 @@
-pukres_dac testbench: step currents, common-mode balance, settling and dither size
+pukres_dac testbench: step currents, common-mode balance, differential error, settling and dither size
 
-xdut vdd 0 bit bitb dith dith_en n1p n1n n2p n2n dp dn iref pukres_dac
+* The DAC has a supply of its own, so that vdac reads its current alone.
+xdut vdac 0 bit bitb dith dith_en n1p n1n n2p n2n dp dn iref pukres_dac
+vdac vdac 0 {vdd}
 
 * the comparator drives bit and bitb and loads dp and dn, as in the core
 xcmp vdd 0 inp inn dp dn clk rst_n bit bitb pukres_comparator
-
 vdd vdd 0 {vdd}
 
-* DAC unit reference: 3.2 uA into a diode-connected unit
-iiref vdd iref 3.2u
-xdiode iref iref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* iref from the bias block, fed as in the core fixtures
+* The platform current is 1.2 V across a res_high_po of the same corner, mirrored into ibias.
+xbias vbias 0 ibias nbias pbias iref pukres_bias
+vbias vbias 0 {vdd}
+vbgr bgr 0 1.2
+xrbgr bgr bgr_sense 0 sky130_fd_pr__res_high_po w=0.69 l=254
+vbgr_sense bgr_sense 0 0
+fibias 0 ibias vbgr_sense 1
+
+* one DAC unit on iref with its drain at the node common mode, the scale for drive_gain
+vunit unit 0 1.0
+xunit unit iref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+.nodeset v(iref)={0.78-0.14*(vdd-1.8)} v(nbias)={0.755-0.16*(vdd-1.8)} v(pbias)={0.51+1.38*(vdd-1.8)}
 
 * resonator nodes held at 1.0 V, currents into the nodes read through the sources
 vn1p n1p 0 1.0
@@ -56,7 +68,7 @@ let dither_step = abs(dpdn[1] - dpdn[0])
 let dither_mv = 1e3*dither_step/2/$preamp_gain
 echo "dither_mv = $&dither_mv"
 
-save v(clk) v(bit) i(vn1p) i(vn1n) i(vn2p) i(vn2n) i(vdd)
+save v(clk) v(bit) i(vn1p) i(vn1n) i(vn2p) i(vn2n) i(vdd) i(vdac) i(vunit)
 tran 0.5n 2.2u 0 50p
 
 * settled currents: bit = 1 from 1.125 us to 1.375 us, bit = 0 from 1.375 us to 1.625 us
@@ -68,6 +80,7 @@ meas tran i1p_low find i(vn1p) at=1.62u
 meas tran i1n_low find i(vn1n) at=1.62u
 meas tran i2p_low find i(vn2p) at=1.62u
 meas tran i2n_low find i(vn2n) at=1.62u
+meas tran unit find i(vunit) at=1.37u
 meas tran bit_high find v(bit) at=1.37u
 meas tran bit_low find v(bit) at=1.62u
 
@@ -79,6 +92,11 @@ let icm1_high = i1p_high + i1n_high
 let icm1_low = i1p_low + i1n_low
 let icm2_high = i2p_high + i2n_high
 let icm2_low = i2p_low + i2n_low
+* differential error: what bit = 1 pulls from n1n less what bit = 0 pulls from n1p, over the
+* drive, which is the offset that a mismatch of the common-mode sources leaves on the node
+let error1 = (i1p_low - i1n_high)/i1
+let error2 = (i2p_low - i2n_high)/i2
+
 let icm1 = icm1_high
 if abs(icm1_low) gt abs(icm1_high)
   let icm1 = icm1_low
@@ -109,22 +127,33 @@ if settle_rise gt settle_fall
 end
 
 meas tran idd avg i(vdd) from=562.5n to=2.0625u
+meas tran idd_dac avg i(vdac) from=562.5n to=2.0625u
 
 let i1_ua = i1*1e6
 let i2_ua = i2*1e6
 let ratio = i2/i1
+* drive over nine unit currents, 1 when the tails copy iref exactly
+* With mismatch samples it also carries xunit's own draw.
+let drive_gain = -i1/(9*unit)
 let icm1_ua = icm1*1e6
 let icm2_ua = icm2*1e6
-let idd_ua = -idd*1e6
+let idd_ua = -(idd + idd_dac)*1e6
+let dac_idd_ua = -idd_dac*1e6
+let error1_pct = error1*100
+let error2_pct = error2*100
 let bits_seen = (bit_high gt $vsupply/2) & (bit_low lt $vsupply/2)
 echo "i1_ua = $&i1_ua"
 echo "i2_ua = $&i2_ua"
 echo "ratio = $&ratio"
+echo "drive_gain = $&drive_gain"
+echo "error1_pct = $&error1_pct"
+echo "error2_pct = $&error2_pct"
 echo "icm1_ua = $&icm1_ua"
 echo "icm2_ua = $&icm2_ua"
 echo "settle_ns = $&settle_ns"
 echo "switch_ns = $&switch_ns"
 echo "idd_ua = $&idd_ua"
+echo "dac_idd_ua = $&dac_idd_ua"
 echo "bits_seen = $&bits_seen"
 .endc
 .end

@@ -1,18 +1,42 @@
-pukres resonator: saturation margins of the resonator at its operating point, and gm2's large-signal transfer
+pukres resonator: saturation margins, transfers of gm1, gm2 and the Q pair, supply current and a quadrature swing check
 
 .include "benches/core_ac.inc"
 
-* gm2 alone: a second resonator on its own bias block, node 1 held at 1.0 V, node 2 ramped
-* differentially about 1.0 V. A slow transient ramp stands in for a DC sweep, which needs gmin
-* stepping at every point at ss_cold. The ramp's capacitive current is under 1 nA.
+* Stand-alone resonators share one bias block of their own.
 fibias_gm 0 ibias_gm vbgr_sense 1
 xbias_gm vdd 0 ibias_gm nbias_gm pbias_gm iref_gm pukres_bias
-xgm vdd 0 gm1p gm1n gm2p gm2n 0 0 0 0 0 nbias_gm pbias_gm pukres_resonator
-vgm1p gm1p 0 1.0
-vgm1n gm1n 0 1.0
-vgm_cm gm_cm 0 1.0
-vgm2p gm2p gm_cm pwl(0 -0.25 100u 0.25)
-egm2n gm2n gm_cm gm2p gm_cm -1
+
+* Transfers: one node pair held at 1.0 V, the other ramped differentially about 1.0 V.
+* A slow transient ramp stands in for a DC sweep, which needs gmin stepping at every point
+* at ss_cold. The ramp's capacitive current is under 1 nA.
+* gm2: node 2 ramped, current into the held node 1
+xgm2 vdd 0 gm2_1p gm2_1n gm2_2p gm2_2n 0 0 0 0 0 nbias_gm pbias_gm pukres_resonator
+vgm2_1p gm2_1p 0 1.0
+vgm2_1n gm2_1n 0 1.0
+vgm2_cm gm2_cm 0 1.0
+vgm2_2p gm2_2p gm2_cm pwl(0 -0.5 100u 0.5)
+egm2_2n gm2_2n gm2_cm gm2_2p gm2_cm -1
+
+* gm1: node 1 ramped, current into the held node 2. Q code 31, so the current into the node-1
+* sources gives the large-signal conductance of node 1 with the Q pair at full strength.
+xgm1 vdd 0 gm1_1p gm1_1n gm1_2p gm1_2n vdd vdd vdd vdd vdd nbias_gm pbias_gm pukres_resonator
+vgm1_2p gm1_2p 0 1.0
+vgm1_2n gm1_2n 0 1.0
+vgm1_cm gm1_cm 0 1.0
+vgm1_1p gm1_1p gm1_cm pwl(0 -0.5 100u 0.5)
+egm1_1n gm1_1n gm1_cm gm1_1p gm1_cm -1
+
+* supply current: nodes free, Q code 0, a supply of its own
+xfree vdd_free 0 free_1p free_1n free_2p free_2n 0 0 0 0 0 nbias_gm pbias_gm pukres_resonator
+vdd_free vdd_free 0 {vdd}
+
+* swing check: both node pairs driven in quadrature at 2 MHz, 0.65 V differential peak each,
+* amplitudes set after the transfers so that the shared bias block is quiet during them
+xsw vdd 0 sw_1p sw_1n sw_2p sw_2n 0 0 0 0 0 nbias_gm pbias_gm pukres_resonator
+vsw_1p sw_1p 0 sin(1.0 0 2e6 0 0 90)
+vsw_1n sw_1n 0 sin(1.0 0 2e6 0 0 90)
+vsw_2p sw_2p 0 sin(1.0 0 2e6)
+vsw_2n sw_2n 0 sin(1.0 0 2e6)
 
 .control
 op
@@ -21,31 +45,29 @@ op
 let node1_cm_v = (v(xdut.n1p) + v(xdut.n1n)) / 2
 let node2_cm_v = (v(xdut.n2p) + v(xdut.n2n)) / 2
 print node1_cm_v node2_cm_v
+set node1_cm = "$&node1_cm_v"
+set node2_cm = "$&node2_cm_v"
 
 * vds - vdsat of every saturated transistor, core at rest
-* gm1 and its loads on node 2
+let margin_tbp_mv = (abs(@m.xdut.xreso.xtbp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xreso.xtbp.msky130_fd_pr__pfet_01v8[vdsat])) * 1000
+let margin_tbn_mv = (abs(@m.xdut.xreso.xtbn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xreso.xtbn.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
 let margin_m1p_mv = (abs(@m.xdut.xreso.xm1p.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xreso.xm1p.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
 let margin_m1n_mv = (abs(@m.xdut.xreso.xm1n.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xreso.xm1n.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
 let margin_t1_mv = (abs(@m.xdut.xreso.xt1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xreso.xt1.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
-let margin_l2p_mv = (abs(@m.xdut.xreso.xl2p.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xreso.xl2p.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
-let margin_l2n_mv = (abs(@m.xdut.xreso.xl2n.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xreso.xl2n.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
-* gm2 and its loads on node 1
 let margin_m2p_mv = (abs(@m.xdut.xreso.xm2p.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xreso.xm2p.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
 let margin_m2n_mv = (abs(@m.xdut.xreso.xm2n.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xreso.xm2n.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
 let margin_t2_mv = (abs(@m.xdut.xreso.xt2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xreso.xt2.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
 let margin_l1p_mv = (abs(@m.xdut.xreso.xl1p.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xreso.xl1p.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
 let margin_l1n_mv = (abs(@m.xdut.xreso.xl1n.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xreso.xl1n.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
-* load bias
+let margin_l2p_mv = (abs(@m.xdut.xreso.xl2p.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xreso.xl2p.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+let margin_l2n_mv = (abs(@m.xdut.xreso.xl2n.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xreso.xl2n.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
 let margin_lb_mv = (abs(@m.xdut.xreso.xlb.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xreso.xlb.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
 let margin_lbn_mv = (abs(@m.xdut.xreso.xlbn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xreso.xlbn.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
-* Q pair and its tails
 let margin_qp_mv = (abs(@m.xdut.xreso.xqp.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xreso.xqp.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
 let margin_qn_mv = (abs(@m.xdut.xreso.xqn.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xreso.xqn.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
 let margin_tqp_mv = (abs(@m.xdut.xreso.xtqp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xreso.xtqp.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
 let margin_tqn_mv = (abs(@m.xdut.xreso.xtqn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xreso.xtqn.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
-* common-mode reference
 let margin_pref_mv = (abs(@m.xdut.xreso.xpref.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xreso.xpref.msky130_fd_pr__pfet_01v8[vdsat])) * 1000
-* node 1 CMFB
 let margin_e1s_mv = (abs(@m.xdut.xreso.xe1s.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xreso.xe1s.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
 let margin_e1r_mv = (abs(@m.xdut.xreso.xe1r.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xreso.xe1r.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
 let margin_te1_mv = (abs(@m.xdut.xreso.xte1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xreso.xte1.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
@@ -53,7 +75,6 @@ let margin_d1s_mv = (abs(@m.xdut.xreso.xd1s.msky130_fd_pr__pfet_01v8_lvt[vds]) -
 let margin_d1r_mv = (abs(@m.xdut.xreso.xd1r.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xreso.xd1r.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
 let margin_i1p_mv = (abs(@m.xdut.xreso.xi1p.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xreso.xi1p.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
 let margin_i1n_mv = (abs(@m.xdut.xreso.xi1n.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xreso.xi1n.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
-* node 2 CMFB
 let margin_e2s_mv = (abs(@m.xdut.xreso.xe2s.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xreso.xe2s.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
 let margin_e2r_mv = (abs(@m.xdut.xreso.xe2r.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xreso.xe2r.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
 let margin_te2_mv = (abs(@m.xdut.xreso.xte2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xreso.xte2.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
@@ -61,12 +82,26 @@ let margin_d2s_mv = (abs(@m.xdut.xreso.xd2s.msky130_fd_pr__pfet_01v8_lvt[vds]) -
 let margin_d2r_mv = (abs(@m.xdut.xreso.xd2r.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xreso.xd2r.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
 let margin_i2p_mv = (abs(@m.xdut.xreso.xi2p.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xreso.xi2p.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
 let margin_i2n_mv = (abs(@m.xdut.xreso.xi2n.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xreso.xi2n.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
-print margin_m1p_mv margin_m1n_mv margin_t1_mv margin_l2p_mv margin_l2n_mv margin_m2p_mv margin_m2n_mv margin_t2_mv margin_l1p_mv margin_l1n_mv margin_lb_mv margin_lbn_mv margin_qp_mv margin_qn_mv margin_tqp_mv margin_tqn_mv margin_pref_mv margin_e1s_mv margin_e1r_mv margin_te1_mv margin_d1s_mv margin_d1r_mv margin_i1p_mv margin_i1n_mv margin_e2s_mv margin_e2r_mv margin_te2_mv margin_d2s_mv margin_d2r_mv margin_i2p_mv margin_i2n_mv
+print margin_tbp_mv margin_tbn_mv margin_m1p_mv margin_m1n_mv margin_t1_mv margin_m2p_mv margin_m2n_mv margin_t2_mv
+print margin_l1p_mv margin_l1n_mv margin_l2p_mv margin_l2n_mv margin_lb_mv margin_lbn_mv margin_qp_mv margin_qn_mv
+print margin_tqp_mv margin_tqn_mv margin_pref_mv margin_e1s_mv margin_e1r_mv margin_te1_mv margin_d1s_mv margin_d1r_mv
+print margin_i1p_mv margin_i1n_mv margin_e2s_mv margin_e2r_mv margin_te2_mv margin_d2s_mv margin_d2r_mv margin_i2p_mv
+print margin_i2n_mv
+
+* gate-source voltages of a gm1 pair device and a load unit, the headroom a stacked
+* NMOS and PMOS cell would need
+let pair_vgs_v = @m.xdut.xreso.xm1p.msky130_fd_pr__nfet_01v8_lvt[vgs]
+let load_vsg_v = abs(@m.xdut.xreso.xl2p.msky130_fd_pr__pfet_01v8_lvt[vgs])
+print pair_vgs_v load_vsg_v
+
+* supply current of the resonator alone
+let idd_ua = -i(vdd_free) * 1e6
+print idd_ua
 
 * gm2 transfer, node 2 from -0.5 V to 0.5 V differential
 tran 0.2u 100u
-let vd = 2 * (v(gm2p) - v(gm_cm))
-let iout = (i(vgm1n) - i(vgm1p)) / 2
+let vd = 2 * (v(gm2_2p) - v(gm2_cm))
+let iout = (i(vgm2_1n) - i(vgm2_1p)) / 2
 let gm = deriv(iout) / deriv(vd)
 meas tran gm_small find gm when vd=0
 let gm2_us = gm_small * 1e6
@@ -74,10 +109,325 @@ let gm_ratio = gm / gm_small
 meas tran vd_low find vd when gm_ratio=0.9 cross=1
 meas tran vd_high find vd when gm_ratio=0.9 cross=last
 let gm2_lin_mv = 1000 * vd_high
-if -vd_low < vd_high
+if -vd_low lt vd_high
   let gm2_lin_mv = -1000 * vd_low
 end
-print gm2_us gm2_lin_mv
+set gm2_us = "$&gm2_us"
+set gm2_lin_mv = "$&gm2_lin_mv"
+
+* gm1 transfer from the same ramp on node 1, and node 1's own conductance at Q code 31
+let vd = 2 * (v(gm1_1p) - v(gm1_cm))
+let iout = (i(vgm1_2p) - i(vgm1_2n)) / 2
+let gm = deriv(iout) / deriv(vd)
+meas tran gm1_small find gm when vd=0
+let gm1_us = gm1_small * 1e6
+let gm1_ratio = gm / gm1_small
+meas tran vd1_low find vd when gm1_ratio=0.9 cross=1
+meas tran vd1_high find vd when gm1_ratio=0.9 cross=last
+let gm1_lin_mv = 1000 * vd1_high
+if -vd1_low lt vd1_high
+  let gm1_lin_mv = -1000 * vd1_low
+end
+set gm1_us = "$&gm1_us"
+set gm1_lin_mv = "$&gm1_lin_mv"
+* conductance into node 1, negative while the Q pair outweighs the losses
+let inode = (i(vgm1_1p) - i(egm1_1n)) / 2
+let g = deriv(inode) / deriv(vd)
+meas tran g_small find g when vd=0
+let q31_g_us = -g_small * 1e6
+let g_ratio = g / g_small
+meas tran vq_low find vd when g_ratio=0.9 cross=1
+meas tran vq_high find vd when g_ratio=0.9 cross=last
+let q31_lin_mv = 1000 * vq_high
+if -vq_low lt vq_high
+  let q31_lin_mv = -1000 * vq_low
+end
+set q31_g_us = "$&q31_g_us"
+set q31_lin_mv = "$&q31_lin_mv"
+
+* swing check: least vds - vdsat over the third and fourth cycle, node pairs in quadrature
+save @m.xsw.xtbp.msky130_fd_pr__pfet_01v8[vds] @m.xsw.xtbp.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xsw.xtbn.msky130_fd_pr__nfet_01v8[vds] @m.xsw.xtbn.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xsw.xm1p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xsw.xm1p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xsw.xm1n.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xsw.xm1n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xsw.xt1.msky130_fd_pr__nfet_01v8[vds] @m.xsw.xt1.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xsw.xm2p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xsw.xm2p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xsw.xm2n.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xsw.xm2n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xsw.xt2.msky130_fd_pr__nfet_01v8[vds] @m.xsw.xt2.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xsw.xl1p.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xsw.xl1p.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xsw.xl1n.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xsw.xl1n.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xsw.xl2p.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xsw.xl2p.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xsw.xl2n.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xsw.xl2n.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xsw.xlb.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xsw.xlb.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xsw.xlbn.msky130_fd_pr__nfet_01v8[vds] @m.xsw.xlbn.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xsw.xqp.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xsw.xqp.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xsw.xqn.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xsw.xqn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xsw.xtqp.msky130_fd_pr__nfet_01v8[vds] @m.xsw.xtqp.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xsw.xtqn.msky130_fd_pr__nfet_01v8[vds] @m.xsw.xtqn.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xsw.xpref.msky130_fd_pr__pfet_01v8[vds] @m.xsw.xpref.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xsw.xe1s.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xsw.xe1s.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xsw.xe1r.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xsw.xe1r.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xsw.xte1.msky130_fd_pr__nfet_01v8[vds] @m.xsw.xte1.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xsw.xd1s.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xsw.xd1s.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xsw.xd1r.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xsw.xd1r.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xsw.xi1p.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xsw.xi1p.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xsw.xi1n.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xsw.xi1n.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xsw.xe2s.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xsw.xe2s.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xsw.xe2r.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xsw.xe2r.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xsw.xte2.msky130_fd_pr__nfet_01v8[vds] @m.xsw.xte2.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xsw.xd2s.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xsw.xd2s.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xsw.xd2r.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xsw.xd2r.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xsw.xi2p.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xsw.xi2p.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xsw.xi2n.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xsw.xi2n.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+* the swing check runs about the core's node common modes
+alter @vsw_1p[sin] = [ $node1_cm 0.325 2e6 0 0 90 ]
+alter @vsw_1n[sin] = [ $node1_cm -0.325 2e6 0 0 90 ]
+alter @vsw_2p[sin] = [ $node2_cm 0.325 2e6 ]
+alter @vsw_2n[sin] = [ $node2_cm -0.325 2e6 ]
+tran 2n 2u 1u
+let swing_tbp = (abs(@m.xsw.xtbp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xsw.xtbp.msky130_fd_pr__pfet_01v8[vdsat])) * 1000
+meas tran swing_tbp_mv min swing_tbp
+set swing_tbp_mv = "$&swing_tbp_mv"
+let swing_tbn = (abs(@m.xsw.xtbn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xsw.xtbn.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+meas tran swing_tbn_mv min swing_tbn
+set swing_tbn_mv = "$&swing_tbn_mv"
+let swing_m1p = (abs(@m.xsw.xm1p.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xsw.xm1p.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
+meas tran swing_m1p_mv min swing_m1p
+set swing_m1p_mv = "$&swing_m1p_mv"
+let swing_m1n = (abs(@m.xsw.xm1n.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xsw.xm1n.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
+meas tran swing_m1n_mv min swing_m1n
+set swing_m1n_mv = "$&swing_m1n_mv"
+let swing_t1 = (abs(@m.xsw.xt1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xsw.xt1.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+meas tran swing_t1_mv min swing_t1
+set swing_t1_mv = "$&swing_t1_mv"
+let swing_m2p = (abs(@m.xsw.xm2p.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xsw.xm2p.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
+meas tran swing_m2p_mv min swing_m2p
+set swing_m2p_mv = "$&swing_m2p_mv"
+let swing_m2n = (abs(@m.xsw.xm2n.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xsw.xm2n.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
+meas tran swing_m2n_mv min swing_m2n
+set swing_m2n_mv = "$&swing_m2n_mv"
+let swing_t2 = (abs(@m.xsw.xt2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xsw.xt2.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+meas tran swing_t2_mv min swing_t2
+set swing_t2_mv = "$&swing_t2_mv"
+let swing_l1p = (abs(@m.xsw.xl1p.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsw.xl1p.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+meas tran swing_l1p_mv min swing_l1p
+set swing_l1p_mv = "$&swing_l1p_mv"
+let swing_l1n = (abs(@m.xsw.xl1n.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsw.xl1n.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+meas tran swing_l1n_mv min swing_l1n
+set swing_l1n_mv = "$&swing_l1n_mv"
+let swing_l2p = (abs(@m.xsw.xl2p.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsw.xl2p.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+meas tran swing_l2p_mv min swing_l2p
+set swing_l2p_mv = "$&swing_l2p_mv"
+let swing_l2n = (abs(@m.xsw.xl2n.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsw.xl2n.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+meas tran swing_l2n_mv min swing_l2n
+set swing_l2n_mv = "$&swing_l2n_mv"
+let swing_lb = (abs(@m.xsw.xlb.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsw.xlb.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+meas tran swing_lb_mv min swing_lb
+set swing_lb_mv = "$&swing_lb_mv"
+let swing_lbn = (abs(@m.xsw.xlbn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xsw.xlbn.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+meas tran swing_lbn_mv min swing_lbn
+set swing_lbn_mv = "$&swing_lbn_mv"
+let swing_qp = (abs(@m.xsw.xqp.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xsw.xqp.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
+meas tran swing_qp_mv min swing_qp
+set swing_qp_mv = "$&swing_qp_mv"
+let swing_qn = (abs(@m.xsw.xqn.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xsw.xqn.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
+meas tran swing_qn_mv min swing_qn
+set swing_qn_mv = "$&swing_qn_mv"
+let swing_tqp = (abs(@m.xsw.xtqp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xsw.xtqp.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+meas tran swing_tqp_mv min swing_tqp
+set swing_tqp_mv = "$&swing_tqp_mv"
+let swing_tqn = (abs(@m.xsw.xtqn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xsw.xtqn.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+meas tran swing_tqn_mv min swing_tqn
+set swing_tqn_mv = "$&swing_tqn_mv"
+let swing_pref = (abs(@m.xsw.xpref.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xsw.xpref.msky130_fd_pr__pfet_01v8[vdsat])) * 1000
+meas tran swing_pref_mv min swing_pref
+set swing_pref_mv = "$&swing_pref_mv"
+let swing_e1s = (abs(@m.xsw.xe1s.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xsw.xe1s.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
+meas tran swing_e1s_mv min swing_e1s
+set swing_e1s_mv = "$&swing_e1s_mv"
+let swing_e1r = (abs(@m.xsw.xe1r.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xsw.xe1r.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
+meas tran swing_e1r_mv min swing_e1r
+set swing_e1r_mv = "$&swing_e1r_mv"
+let swing_te1 = (abs(@m.xsw.xte1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xsw.xte1.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+meas tran swing_te1_mv min swing_te1
+set swing_te1_mv = "$&swing_te1_mv"
+let swing_d1s = (abs(@m.xsw.xd1s.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsw.xd1s.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+meas tran swing_d1s_mv min swing_d1s
+set swing_d1s_mv = "$&swing_d1s_mv"
+let swing_d1r = (abs(@m.xsw.xd1r.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsw.xd1r.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+meas tran swing_d1r_mv min swing_d1r
+set swing_d1r_mv = "$&swing_d1r_mv"
+let swing_i1p = (abs(@m.xsw.xi1p.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsw.xi1p.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+meas tran swing_i1p_mv min swing_i1p
+set swing_i1p_mv = "$&swing_i1p_mv"
+let swing_i1n = (abs(@m.xsw.xi1n.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsw.xi1n.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+meas tran swing_i1n_mv min swing_i1n
+set swing_i1n_mv = "$&swing_i1n_mv"
+let swing_e2s = (abs(@m.xsw.xe2s.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xsw.xe2s.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
+meas tran swing_e2s_mv min swing_e2s
+set swing_e2s_mv = "$&swing_e2s_mv"
+let swing_e2r = (abs(@m.xsw.xe2r.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xsw.xe2r.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
+meas tran swing_e2r_mv min swing_e2r
+set swing_e2r_mv = "$&swing_e2r_mv"
+let swing_te2 = (abs(@m.xsw.xte2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xsw.xte2.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+meas tran swing_te2_mv min swing_te2
+set swing_te2_mv = "$&swing_te2_mv"
+let swing_d2s = (abs(@m.xsw.xd2s.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsw.xd2s.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+meas tran swing_d2s_mv min swing_d2s
+set swing_d2s_mv = "$&swing_d2s_mv"
+let swing_d2r = (abs(@m.xsw.xd2r.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsw.xd2r.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+meas tran swing_d2r_mv min swing_d2r
+set swing_d2r_mv = "$&swing_d2r_mv"
+let swing_i2p = (abs(@m.xsw.xi2p.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsw.xi2p.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+meas tran swing_i2p_mv min swing_i2p
+set swing_i2p_mv = "$&swing_i2p_mv"
+let swing_i2n = (abs(@m.xsw.xi2n.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsw.xi2n.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+meas tran swing_i2n_mv min swing_i2n
+set swing_i2n_mv = "$&swing_i2n_mv"
+
+let gm2_us = $gm2_us
+let gm2_lin_mv = $gm2_lin_mv
+let gm1_us = $gm1_us
+let gm1_lin_mv = $gm1_lin_mv
+let q31_g_us = $q31_g_us
+let q31_lin_mv = $q31_lin_mv
+print gm1_us gm1_lin_mv gm2_us gm2_lin_mv q31_g_us q31_lin_mv
+let swing_min_mv = $swing_tbp_mv
+if $swing_tbn_mv lt swing_min_mv
+  let swing_min_mv = $swing_tbn_mv
+end
+if $swing_m1p_mv lt swing_min_mv
+  let swing_min_mv = $swing_m1p_mv
+end
+if $swing_m1n_mv lt swing_min_mv
+  let swing_min_mv = $swing_m1n_mv
+end
+if $swing_t1_mv lt swing_min_mv
+  let swing_min_mv = $swing_t1_mv
+end
+if $swing_m2p_mv lt swing_min_mv
+  let swing_min_mv = $swing_m2p_mv
+end
+if $swing_m2n_mv lt swing_min_mv
+  let swing_min_mv = $swing_m2n_mv
+end
+if $swing_t2_mv lt swing_min_mv
+  let swing_min_mv = $swing_t2_mv
+end
+if $swing_l1p_mv lt swing_min_mv
+  let swing_min_mv = $swing_l1p_mv
+end
+if $swing_l1n_mv lt swing_min_mv
+  let swing_min_mv = $swing_l1n_mv
+end
+if $swing_l2p_mv lt swing_min_mv
+  let swing_min_mv = $swing_l2p_mv
+end
+if $swing_l2n_mv lt swing_min_mv
+  let swing_min_mv = $swing_l2n_mv
+end
+if $swing_lb_mv lt swing_min_mv
+  let swing_min_mv = $swing_lb_mv
+end
+if $swing_lbn_mv lt swing_min_mv
+  let swing_min_mv = $swing_lbn_mv
+end
+if $swing_qp_mv lt swing_min_mv
+  let swing_min_mv = $swing_qp_mv
+end
+if $swing_qn_mv lt swing_min_mv
+  let swing_min_mv = $swing_qn_mv
+end
+if $swing_tqp_mv lt swing_min_mv
+  let swing_min_mv = $swing_tqp_mv
+end
+if $swing_tqn_mv lt swing_min_mv
+  let swing_min_mv = $swing_tqn_mv
+end
+if $swing_pref_mv lt swing_min_mv
+  let swing_min_mv = $swing_pref_mv
+end
+if $swing_e1s_mv lt swing_min_mv
+  let swing_min_mv = $swing_e1s_mv
+end
+if $swing_e1r_mv lt swing_min_mv
+  let swing_min_mv = $swing_e1r_mv
+end
+if $swing_te1_mv lt swing_min_mv
+  let swing_min_mv = $swing_te1_mv
+end
+if $swing_d1s_mv lt swing_min_mv
+  let swing_min_mv = $swing_d1s_mv
+end
+if $swing_d1r_mv lt swing_min_mv
+  let swing_min_mv = $swing_d1r_mv
+end
+if $swing_i1p_mv lt swing_min_mv
+  let swing_min_mv = $swing_i1p_mv
+end
+if $swing_i1n_mv lt swing_min_mv
+  let swing_min_mv = $swing_i1n_mv
+end
+if $swing_e2s_mv lt swing_min_mv
+  let swing_min_mv = $swing_e2s_mv
+end
+if $swing_e2r_mv lt swing_min_mv
+  let swing_min_mv = $swing_e2r_mv
+end
+if $swing_te2_mv lt swing_min_mv
+  let swing_min_mv = $swing_te2_mv
+end
+if $swing_d2s_mv lt swing_min_mv
+  let swing_min_mv = $swing_d2s_mv
+end
+if $swing_d2r_mv lt swing_min_mv
+  let swing_min_mv = $swing_d2r_mv
+end
+if $swing_i2p_mv lt swing_min_mv
+  let swing_min_mv = $swing_i2p_mv
+end
+if $swing_i2n_mv lt swing_min_mv
+  let swing_min_mv = $swing_i2n_mv
+end
+let swing_tbp_mv = $swing_tbp_mv
+let swing_tbn_mv = $swing_tbn_mv
+let swing_m1p_mv = $swing_m1p_mv
+let swing_m1n_mv = $swing_m1n_mv
+let swing_t1_mv = $swing_t1_mv
+let swing_m2p_mv = $swing_m2p_mv
+let swing_m2n_mv = $swing_m2n_mv
+let swing_t2_mv = $swing_t2_mv
+print swing_tbp_mv swing_tbn_mv swing_m1p_mv swing_m1n_mv swing_t1_mv swing_m2p_mv swing_m2n_mv swing_t2_mv
+let swing_l1p_mv = $swing_l1p_mv
+let swing_l1n_mv = $swing_l1n_mv
+let swing_l2p_mv = $swing_l2p_mv
+let swing_l2n_mv = $swing_l2n_mv
+let swing_lb_mv = $swing_lb_mv
+let swing_lbn_mv = $swing_lbn_mv
+let swing_qp_mv = $swing_qp_mv
+let swing_qn_mv = $swing_qn_mv
+print swing_l1p_mv swing_l1n_mv swing_l2p_mv swing_l2n_mv swing_lb_mv swing_lbn_mv swing_qp_mv swing_qn_mv
+let swing_tqp_mv = $swing_tqp_mv
+let swing_tqn_mv = $swing_tqn_mv
+let swing_pref_mv = $swing_pref_mv
+let swing_e1s_mv = $swing_e1s_mv
+let swing_e1r_mv = $swing_e1r_mv
+let swing_te1_mv = $swing_te1_mv
+let swing_d1s_mv = $swing_d1s_mv
+let swing_d1r_mv = $swing_d1r_mv
+print swing_tqp_mv swing_tqn_mv swing_pref_mv swing_e1s_mv swing_e1r_mv swing_te1_mv swing_d1s_mv swing_d1r_mv
+let swing_i1p_mv = $swing_i1p_mv
+let swing_i1n_mv = $swing_i1n_mv
+let swing_e2s_mv = $swing_e2s_mv
+let swing_e2r_mv = $swing_e2r_mv
+let swing_te2_mv = $swing_te2_mv
+let swing_d2s_mv = $swing_d2s_mv
+let swing_d2r_mv = $swing_d2r_mv
+let swing_i2p_mv = $swing_i2p_mv
+print swing_i1p_mv swing_i1n_mv swing_e2s_mv swing_e2r_mv swing_te2_mv swing_d2s_mv swing_d2r_mv swing_i2p_mv
+let swing_i2n_mv = $swing_i2n_mv
+print swing_i2n_mv
+print swing_min_mv
 .endc
 
 .end

@@ -2,57 +2,100 @@
 
 .subckt pukres_dac vdd vss bit bitb dith dith_en n1p n1n n2p n2n dp dn iref
 
-* node-1 tails, 18 DAC units of 3.2 uA
-* A steered pair of tail I drives I/2 into each side, so 57.6 uA of tail gives the 28.8 uA drive.
-* One instance a unit, so that each unit gets its own mismatch draw.
-xt1_1 tail1 iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xt1_2 tail1 iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xt1_3 tail1 iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xt1_4 tail1 iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xt1_5 tail1 iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xt1_6 tail1 iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xt1_7 tail1 iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xt1_8 tail1 iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xt1_9 tail1 iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xt1_10 tail1 iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xt1_11 tail1 iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xt1_12 tail1 iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xt1_13 tail1 iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xt1_14 tail1 iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xt1_15 tail1 iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xt1_16 tail1 iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xt1_17 tail1 iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xt1_18 tail1 iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* node-2 tails, 10 units for the 16 uA drive
-xt2_1 tail2 iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xt2_2 tail2 iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xt2_3 tail2 iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xt2_4 tail2 iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xt2_5 tail2 iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xt2_6 tail2 iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xt2_7 tail2 iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xt2_8 tail2 iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xt2_9 tail2 iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xt2_10 tail2 iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* switches, bit = 1 pulls from n1n and n2n
-* Short switches keep the gate charge small. Widths of 2 um (57.6 uA) and 1 um (32 uA) hold each
-* tail node at least 0.3 V above the tails' saturation voltage at ss_cold with the node at 0.75 V.
-xs1p n1p bitb tail1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs1n n1n bit tail1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs2p n2p bitb tail2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs2n n2n bit tail2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* common-mode reference, one DAC unit into a PMOS diode of one source unit
+* common-mode reference, one DAC unit on iref into a diode of one source unit
 xcmn pgate iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcmd pgate pgate pdiode vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xrcmd vdd pdiode vdd sky130_fd_pr__res_high_po w=0.35 l=47
 
+* tail reference
+* Degenerated tails cannot hang on iref, so a copy of the common-mode unit feeds a degenerated
+* diode of their own. xsr stands in for the switches, so that the diode's drain sits near the
+* tails' drains. Every tail adds this gate's noise into the same side, so 2 MOhm and 5 pF
+* (corner 16 kHz) keep the chain's noise off the tails at 2 MHz.
+xpr nref pgate psr vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xrpr vdd psr vdd sky130_fd_pr__res_high_po w=0.35 l=47
+xsr nref vdd xr vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnr xr nref snr vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrnr snr vss vss sky130_fd_pr__res_high_po w=0.35 l=94
+xrfn nref ngate vss sky130_fd_pr__res_high_po w=0.35 l=2147
+xcfn ngate vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* node-1 tails, 18 units of 3.2 uA
+* A steered pair of tail I drives I/2 into each side, so 57.6 uA of tail gives the 28.8 uA drive.
+* Each unit has its own 94 um res_high_po (0.30 V at tt), which cuts its noise at 2 MHz from 1.0
+* to 0.4 pA/rtHz. At ss_cold, with the node at its lowest (0.675 V), the units keep 0.10 V or
+* more above their saturation voltage.
+xt1_1 tail1 ngate st1_1 vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrt1_1 st1_1 vss vss sky130_fd_pr__res_high_po w=0.35 l=94
+xt1_2 tail1 ngate st1_2 vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrt1_2 st1_2 vss vss sky130_fd_pr__res_high_po w=0.35 l=94
+xt1_3 tail1 ngate st1_3 vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrt1_3 st1_3 vss vss sky130_fd_pr__res_high_po w=0.35 l=94
+xt1_4 tail1 ngate st1_4 vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrt1_4 st1_4 vss vss sky130_fd_pr__res_high_po w=0.35 l=94
+xt1_5 tail1 ngate st1_5 vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrt1_5 st1_5 vss vss sky130_fd_pr__res_high_po w=0.35 l=94
+xt1_6 tail1 ngate st1_6 vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrt1_6 st1_6 vss vss sky130_fd_pr__res_high_po w=0.35 l=94
+xt1_7 tail1 ngate st1_7 vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrt1_7 st1_7 vss vss sky130_fd_pr__res_high_po w=0.35 l=94
+xt1_8 tail1 ngate st1_8 vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrt1_8 st1_8 vss vss sky130_fd_pr__res_high_po w=0.35 l=94
+xt1_9 tail1 ngate st1_9 vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrt1_9 st1_9 vss vss sky130_fd_pr__res_high_po w=0.35 l=94
+xt1_10 tail1 ngate st1_10 vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrt1_10 st1_10 vss vss sky130_fd_pr__res_high_po w=0.35 l=94
+xt1_11 tail1 ngate st1_11 vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrt1_11 st1_11 vss vss sky130_fd_pr__res_high_po w=0.35 l=94
+xt1_12 tail1 ngate st1_12 vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrt1_12 st1_12 vss vss sky130_fd_pr__res_high_po w=0.35 l=94
+xt1_13 tail1 ngate st1_13 vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrt1_13 st1_13 vss vss sky130_fd_pr__res_high_po w=0.35 l=94
+xt1_14 tail1 ngate st1_14 vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrt1_14 st1_14 vss vss sky130_fd_pr__res_high_po w=0.35 l=94
+xt1_15 tail1 ngate st1_15 vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrt1_15 st1_15 vss vss sky130_fd_pr__res_high_po w=0.35 l=94
+xt1_16 tail1 ngate st1_16 vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrt1_16 st1_16 vss vss sky130_fd_pr__res_high_po w=0.35 l=94
+xt1_17 tail1 ngate st1_17 vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrt1_17 st1_17 vss vss sky130_fd_pr__res_high_po w=0.35 l=94
+xt1_18 tail1 ngate st1_18 vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrt1_18 st1_18 vss vss sky130_fd_pr__res_high_po w=0.35 l=94
+
+* node-2 tails, 10 units for the 16 uA drive
+xt2_1 tail2 ngate st2_1 vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrt2_1 st2_1 vss vss sky130_fd_pr__res_high_po w=0.35 l=94
+xt2_2 tail2 ngate st2_2 vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrt2_2 st2_2 vss vss sky130_fd_pr__res_high_po w=0.35 l=94
+xt2_3 tail2 ngate st2_3 vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrt2_3 st2_3 vss vss sky130_fd_pr__res_high_po w=0.35 l=94
+xt2_4 tail2 ngate st2_4 vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrt2_4 st2_4 vss vss sky130_fd_pr__res_high_po w=0.35 l=94
+xt2_5 tail2 ngate st2_5 vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrt2_5 st2_5 vss vss sky130_fd_pr__res_high_po w=0.35 l=94
+xt2_6 tail2 ngate st2_6 vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrt2_6 st2_6 vss vss sky130_fd_pr__res_high_po w=0.35 l=94
+xt2_7 tail2 ngate st2_7 vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrt2_7 st2_7 vss vss sky130_fd_pr__res_high_po w=0.35 l=94
+xt2_8 tail2 ngate st2_8 vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrt2_8 st2_8 vss vss sky130_fd_pr__res_high_po w=0.35 l=94
+xt2_9 tail2 ngate st2_9 vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrt2_9 st2_9 vss vss sky130_fd_pr__res_high_po w=0.35 l=94
+xt2_10 tail2 ngate st2_10 vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrt2_10 st2_10 vss vss sky130_fd_pr__res_high_po w=0.35 l=94
+
+* switches, bit = 1 pulls from n1n and n2n
+* Widths of 4 um (57.6 uA) and 2 um (32 uA) drop 0.07 and 0.09 V at ss_cold with the node at
+* 0.675 V, which leaves the tails their degeneration.
+xs1p n1p bitb tail1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xs1n n1n bit tail1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xs2p n2p bitb tail2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs2n n2n bit tail2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * common-mode sources, 3.2 uA units: nine into each node-1 side, five into each node-2 side
 * lvt at 32 um by 8 um runs in weak inversion and stays saturated with the node at 1.25 V at ss_cold
-* (0.21 V across it). The 47 um res_high_po drops 0.15 V, which roughly halves the device's noise
-* power. More drop would not fit at ss_cold.
+* (0.21 V across it). The 47 um res_high_po drops 0.15 V. More drop would not fit at ss_cold, and
+* a wider device does not help, because its gate capacitance bypasses the resistor at 2 MHz.
 xpn1p_1 n1p pgate psn1p_1 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xrn1p_1 vdd psn1p_1 vdd sky130_fd_pr__res_high_po w=0.35 l=47
 xpn1p_2 n1p pgate psn1p_2 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
@@ -111,19 +154,17 @@ xpn2n_5 n2n pgate psn2n_5 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.
 xrn2n_5 vdd psn2n_5 vdd sky130_fd_pr__res_high_po w=0.35 l=47
 
 * dither leg, one DAC unit steered into the preamp load
-* dith high pulls it from dp, dith_en low dumps it to vdd. Over the preamp gain it offsets the
-* comparator by 30 to 46 mV either way, referred to node 2. Minimum switches keep dp and dn light.
+* dith high pulls it from dp. Over the preamp gain it offsets the comparator by 30 to 46 mV either
+* way, referred to node 2. dith_en low opens the leg, which pays for the tail reference's current
+* outside calibration. Minimum switches keep dp and dn light.
 xtd taild iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xden steer dith_en taild vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xddump vdd dith_enb taild vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xddp dp dith steer vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xddn dn dithb steer vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* dither inverters
-xinp1 dithb dith vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xinn1 dithb dith vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xinp2 dith_enb dith_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xinn2 dith_enb dith_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* dither inverter
+xinp dithb dith vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinn dithb dith vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * estimated wire loads
 cwn1p n1p vss 20f
@@ -135,6 +176,7 @@ cwdn dn vss 5f
 cwt1 tail1 vss 8f
 cwt2 tail2 vss 5f
 cwpg pgate vss 15f
+cwng ngate vss 15f
 cwir iref vss 15f
 
 .ends pukres_dac

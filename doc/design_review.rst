@@ -29,7 +29,7 @@ covering run has not been made yet says so.
        floor to about -44 dBFS.
      - Blocks sndr, cal_loss
      - The dither pair steers into the preamp load (``dp``, ``dn``), which the loop shapes
-       like quantization noise. ``dith_en`` dumps it to vdd.
+       like quantization noise. With ``dith_en`` low the leg is switched off.
      - DAC bench: the dither leg moves the comparator by 30 to 46 mV referred to node 2
        and touches no resonator node. The model's detector check is not built.
    * - R3

@@ -8,7 +8,7 @@ This is the first cut: every block is transistors and the loop converts at the t
             +------+  i1  +-------------------- resonator ---------------------+
  inp/inn -->| gmin |----->| node1 (C1) --gm1--> node2 (C2 + capbank) --+--------|--||--> preamp -> StrongARM -> SR -> FF(fall) --+--> bit
  (1k src)   +------+      |   ^    ^---------- -gm2 -----------------+ |        | DC block   ^ dither   (clk rise)                  |
-                          | Q-enh+triode(q)  CMFB x2           cap_t,cap_b     |            |                                      |
+                          | Q-enh+R(q)       CMFB x2           cap_t,cap_b     |            |                                      |
                           +----^----------------------------------^-----------+            |                                      |
                                |  I1                               |  I2                    | dither leg                           |
                                +------------ dac (NRZ, starts T/2 after the sample) --------+<------------------------------------+

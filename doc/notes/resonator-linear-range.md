@@ -1,0 +1,9 @@
+# gm1 and gm2 compress within the loop's swing
+
+Design review R19 asks gm1 and gm2 to keep their incremental Gm within 10 % up to 0.65 V differential, 1.5 times the loop's node swing at -6 dBFS. The first cut's 10 % point was 347 mV at tt in the resonator bench, and after the change below it is 350 mV at tt, 339 mV at ss_cold and 355 mV at ff_hot for both transconductors. The review item stays open.
+
+Cause: a degenerated pair with a tail current source is class A, so each side delivers at most its own bias, and the 10 % point comes before the falling side turns off. At 250 uS, 0.65 V asks for 162 uA a side, and the tails give 131 uA a side at tt (262 uA each, measured in the core's operating point) within the supply-current row. At the 10 % point we measured, each side carries 88 uA of signal, two thirds of its bias. Local feedback around the pair only moves that fraction towards one, which would give at most about 0.52 V.
+
+A cell that reuses its current does not fit the supply. Stacking a PMOS pair on the NMOS pair with both gates on the same node needs the NMOS gate-source voltage, the PMOS source-gate voltage, two tail saturation voltages and two degeneration drops within 1.62 V. At ss_cold the resonator bench reads 0.62 V for a gm1 pair device and 0.83 V for a load unit, which leaves about 0.17 V for the rest, while each degeneration half must drop about 0.4 V for 0.65 V of linear range (the range is about the DC voltage across the degeneration). With separate tails instead of the midpoint tail the drop goes away, but the sources then swing 0.3 V towards ground and the tails' noise returns. A PMOS half whose gates are level-shifted or attenuated, or loads that mirror the opposite side's current, would carry signal in the loads but add the noise of the divider or multiply the noise of the mirror diodes. We built none of these.
+
+Fix, within the supply row: the pairs are W=300 L=0.5 lvt devices (the gate area of the former W=150 L=1), whose 2/gm is about 0.65 kOhm against about 0.8 kOhm, and the degeneration halves went from 1.35 to 1.43 kOhm to keep Gm at 250.9 uS at tt (231.5 uS at ss_cold, 277.3 uS at ff_hot). This helps the transistors' share of 1/Gm more than the range. The range itself needs more current and more headroom at once. A stand-alone gm stage in a scratch deck (tails fed from an ideal 10 uA diode, Gm trimmed to about 240 uS) reached 0.57 V with 185 uA a side and 0.70 V with 209 uA a side, about 0.2 and 0.3 mA more for both transconductors. The larger drop across the degeneration halves then left the midpoint tail 6 mV of margin at ss_cold in the first case and took it 19 mV out of saturation in the second, so the pair would also need a lower gate-source voltage or the nodes a higher common mode.
