@@ -19,7 +19,8 @@ fibias 0 ibias vbgr_sense 1
 
 * one DAC unit on iref with its drain at the node common mode, the scale for drive_gain
 vunit unit 0 1.0
-xunit unit iref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xunit unit iref sunit 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrunit sunit 0 0 sky130_fd_pr__res_high_po w=0.35 l=94
 
 .nodeset v(iref)={0.78-0.14*(vdd-1.8)} v(nbias)={0.755-0.16*(vdd-1.8)} v(pbias)={0.51+1.38*(vdd-1.8)}
 

@@ -23,22 +23,22 @@ A "Gm" here is the single-ended output current per differential input volt, i = 
 | Supply | 1.8 V (1.62 to 1.98 V) | |
 | Sensor common mode | 0.95 V (0.9 to 1.0 V) | 1 kΩ differential source |
 | Node 1 and node 2 common mode | 1.0 V | each set by its own CMFB loop in the resonator |
-| Node swing at −6 dBFS | about 0.45 V differential peak on each node | behavioural loop, Gm_in = 150 uS |
+| Node swing at −6 dBFS | 0.37 V (node 1) and 0.38 V (node 2) differential peak at tt, up to 0.44 V on node 1 at ff_hot | tone bench, transistors |
 | Gm_in | 150 uS | 1/Gm_in = 6.7 kΩ |
-| Gm1, Gm2 | 250 uS each | C1 = 20 pF differential, so Gm/C = ω0 at 2 MHz |
+| Gm1, Gm2 | 250 uS each | C1 = 19.3 pF differential, so Gm/C = ω0 at 2 MHz with the transconductors' own capacitance |
 | Full scale | 200 mV peak differential | I_FS = Gm_in·V_FS = 30 uA |
 | DAC | drive I1 = 0.96·I_FS = 28.8 uA, I2 = 0.56·I1 = 16.1 uA | a steered pair of tail I gives a drive of I/2 in the convention above, so the tails are 57.6 and 32 uA, 18 and 10 unit cells of 3.2 uA |
-| gm1 and gm2 peak signal current | about 110 uA at −6 dBFS | one 280 uA tail at the midpoint of each split degeneration, 140 uA a side |
-| C2 | 10 pF fixed plus the 9-bit bank, LSB 68 fF differential | |
+| gm1 and gm2 peak signal current | about 95 uA at −6 dBFS | one 262 uA tail at the midpoint of each split degeneration, 131 uA a side; incremental Gm is down 10 % at 0.35 V differential input |
+| C2 | 7.8 pF fixed plus the 9-bit bank, LSB 71 fF differential | the fixed part with the parasitics is about 135 LSBs |
 
 ## Bias nets
 
 | Net | Meaning |
 |---|---|
-| `ibias` | 10 uA pushed into the IP by the platform; the bias block sinks it |
+| `ibias` | 10 uA pushed into the IP by the platform; the bias block sinks it through R_ref, so the pin sits at 0.95 to 1.01 V and the platform's source needs that much headroom |
 | `nbias` | gate of the NMOS unit `sky130_fd_pr__nfet_01v8 W=4 L=2` (source at vss), which then carries 10 uA |
 | `pbias` | gate of the PMOS unit `sky130_fd_pr__pfet_01v8 W=8 L=2` (source at vdd), which then carries 10 uA |
-| `iref` | gate of the DAC unit `sky130_fd_pr__nfet_01v8 W=2 L=4` (source at vss), which then carries the DAC unit current of 3.2 uA; it follows Gm_in because it comes from a gmin replica driven by IBIAS·R_ref |
+| `iref` | gate of the DAC unit, `sky130_fd_pr__nfet_01v8 W=2 L=4` over 94 um of `res_high_po` (W=0.35) to vss, which then carries the DAC unit current of 3.2 uA; it follows Gm_in because it comes from a gmin replica driven by IBIAS·R_ref |
 
 Mirrors copy these units by `m` or by identical parallel instances; a block that needs another ratio draws its own diode from a unit.
 

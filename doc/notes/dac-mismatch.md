@@ -17,3 +17,5 @@ The DAC bench takes iref from the bias block, fed with the platform current as i
 Five samples give a rough spread only. A DC deck of the bias block and the DAC alone, run outside signoff over 30 seeds at tt, gave σ of 4.8 % for I1, 0.00077 for I2/I1, 0.16 % for error1 and 0.25 % for error2. With the previous undegenerated tails the same deck gave 5.0 %, 0.0026, 0.20 % and 0.26 %. Most of the spread of I1 comes from the gmin replica in the bias block (design review R16). The DAC's own reference chain adds about 1.2 % (σ of drive_gain 1.6 % against 1.1 % before, both including the scale unit's own draw), and the degenerated units bring the spread of I2/I1 down by a factor of three.
 
 For the model, I1 and I2 scale together with iref, the ratio can be taken as 0.5555 with σ 0.0008, and each node gets a constant differential offset current of σ 0.15 % (node 1) and 0.3 % (node 2) of its drive.
+
+The figures above are from the DAC with its own tail reference. That chain was taken out when the full scale's spread was measured through the DAC itself (doc/notes/full-scale-mismatch.md), and the tails now hang on the bias block's iref. `signoff sim signoff/pukres.toml dac --corner tt,ss_cold,ff_hot --samples 5` on the present cells gave, over the five samples at tt, ss_cold and ff_hot: I1 σ 0.22, 0.22 and 0.23 uA, I2/I1 σ 0.0013, 0.0014 and 0.0013, drive_gain σ 0.63, 0.66 and 0.60 %, error1 σ 0.20, 0.24 and 0.17 %, error2 σ 0.04, 0.03 and 0.06 %, and dither 35.4 to 36.2, 41.8 to 42.8 and 32.6 to 33.4 mV.

@@ -11,3 +11,5 @@ The noise bench then gave the DAC 10.9, 10.6 and 10.7 nV/rtHz at tt, ss_cold and
 The common-mode sources are now the larger part, and headroom is what limits them. With 0.15 V across the resistor the source is close to the resistor's own 4kT/R, and at ss_cold with the node at 1.325 V a unit already loses 2.2 % of its current. A unit of twice the width (W=64) with 60 um of resistor lost about as much there (2.6 %), but its noise at 2 MHz stayed at 0.47 pA/rtHz, because its gate capacitance (about 3 pF) bypasses the resistor above about 1 MHz. That change was not kept.
 
 The reference chain leaves a systematic error in the drive. The unit that copies iref has its drain at pgate, which sits 0.23 V below iref at ss_cold and 0.57 V above it at ff_hot, so a bench with an ideal 3.2 uA reference put I1 at -1.6 %, +0.3 % and +1.6 % of nominal at ss_cold, tt and ff_hot (the previous tails read -0.8 %, -0.5 % and -0.8 %). A cascode on that unit, biased from the tail gate, held the spread to -1.7 % to -0.3 %, but it needed a start-up device, and with it the core's operating point at ss_cold failed through gmin and source stepping into a transient operating point. The cascode was removed. The DAC bench prints the drive over nine iref units as `drive_gain`.
+
+Since then the reference chain above has been replaced by iref itself, whose units in the bias block are now the same degenerated unit (doc/notes/full-scale-mismatch.md). The noise bench on the present cells gives the DAC 11.1, 11.0 and 10.7 nV/rtHz at tt, ss_cold and ff_hot.
