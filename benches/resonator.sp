@@ -45,6 +45,14 @@ op
 let node1_cm_v = (v(xdut.n1p) + v(xdut.n1n)) / 2
 let node2_cm_v = (v(xdut.n2p) + v(xdut.n2n)) / 2
 print node1_cm_v node2_cm_v
+
+* CMFB injectors: each side's current, and the share of the loop's tail in its control side
+* A share near 0 or 1 leaves the loop at the end of its range.
+let inj1_ua = @m.xdut.xreso.xi1p.msky130_fd_pr__pfet_01v8_lvt[id] * 1e6
+let inj2_ua = @m.xdut.xreso.xi2p.msky130_fd_pr__pfet_01v8_lvt[id] * 1e6
+let cmfb1_share = @m.xdut.xreso.xd1r.msky130_fd_pr__pfet_01v8_lvt[id] / @m.xdut.xreso.xte1.msky130_fd_pr__nfet_01v8[id]
+let cmfb2_share = @m.xdut.xreso.xd2r.msky130_fd_pr__pfet_01v8_lvt[id] / @m.xdut.xreso.xte2.msky130_fd_pr__nfet_01v8[id]
+print inj1_ua inj2_ua cmfb1_share cmfb2_share
 set node1_cm = "$&node1_cm_v"
 set node2_cm = "$&node2_cm_v"
 

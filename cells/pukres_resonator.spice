@@ -51,22 +51,22 @@ xrq sqp sqn vss sky130_fd_pr__res_high_po w=0.69 l=320 ; 150 kOhm, about 7 uS of
 * Q code, switched res_high_po between the Q-pair sources
 * Resistors instead of triode units, whose gates at vdd moved the zero-damping code with the supply.
 * Each bit is split in two halves with its switch in the middle, where the sources' common mode
-* sits, so the switch carries no signal and its 0.6 to 0.9 kOhm is about 1 % of its bit.
-xrq4a sqp q4a vss sky130_fd_pr__res_high_po w=0.35 l=36.7 ; 37.5 kOhm a half, q4 = 13 uS
+* sits, so the switch carries no signal and its 0.6 to 0.9 kOhm is about 1.5 % of its bit.
+xrq4a sqp q4a vss sky130_fd_pr__res_high_po w=0.35 l=27.2 ; 27.8 kOhm a half, q4 = 18 uS, so code 31 is undamped with res and cap high at 85 C
 xsq4 q4a q4 q4b vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrq4b q4b sqn vss sky130_fd_pr__res_high_po w=0.35 l=36.7
-xrq3a sqp q3a vss sky130_fd_pr__res_high_po w=0.35 l=73.5
+xrq4b q4b sqn vss sky130_fd_pr__res_high_po w=0.35 l=27.2
+xrq3a sqp q3a vss sky130_fd_pr__res_high_po w=0.35 l=54.4
 xsq3 q3a q3 q3b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrq3b q3b sqn vss sky130_fd_pr__res_high_po w=0.35 l=73.5
-xrq2a sqp q2a vss sky130_fd_pr__res_high_po w=0.35 l=147
+xrq3b q3b sqn vss sky130_fd_pr__res_high_po w=0.35 l=54.4
+xrq2a sqp q2a vss sky130_fd_pr__res_high_po w=0.35 l=108.9
 xsq2 q2a q2 q2b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrq2b q2b sqn vss sky130_fd_pr__res_high_po w=0.35 l=147
-xrq1a sqp q1a vss sky130_fd_pr__res_high_po w=0.35 l=294
+xrq2b q2b sqn vss sky130_fd_pr__res_high_po w=0.35 l=108.9
+xrq1a sqp q1a vss sky130_fd_pr__res_high_po w=0.35 l=217.8
 xsq1 q1a q1 q1b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrq1b q1b sqn vss sky130_fd_pr__res_high_po w=0.35 l=294
-xrq0a sqp q0a vss sky130_fd_pr__res_high_po w=0.35 l=588
+xrq1b q1b sqn vss sky130_fd_pr__res_high_po w=0.35 l=217.8
+xrq0a sqp q0a vss sky130_fd_pr__res_high_po w=0.35 l=435.6
 xsq0 q0a q0 q0b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrq0b q0b sqn vss sky130_fd_pr__res_high_po w=0.35 l=588
+xrq0b q0b sqn vss sky130_fd_pr__res_high_po w=0.35 l=435.6
 
 * common-mode reference, IBIAS times a like resistor
 xpref vref pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; the pbias unit
