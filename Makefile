@@ -51,14 +51,19 @@ comparator_offset:
 # block benches, tuning, Q and tone at the crossings of the specification's ranges, outside CI
 # Rows that miss there make signoff sim exit non-zero; the table records them, and a run that
 # printed no figure fails the target.
+# The full tuning sweep runs where it finishes within signoff's 30 minutes; at -40 C with res and
+# cap low it needs gmin stepping at every code, so tuning_ends covers both ends everywhere.
 CROSSINGS := ff_lowv_hot,ss_highv_cold,ss_fastrc_cold,ff_fastrc_cold,ff_slowrc_hot,ss_slowrc_hot
-CROSSING_BENCHES := comparator dac gmin resonator cmfb noise tuning qtune tone
+CROSSINGS_TUNING := ff_lowv_hot,ss_highv_cold,ff_slowrc_hot,ss_slowrc_hot
+CROSSING_BENCHES := comparator dac gmin resonator cmfb noise tuning_ends qtune tone
 crossings:
 	mkdir -p build/crossings
 	for bench in $(CROSSING_BENCHES); do \
 	  signoff sim records/crossings.toml $$bench --corner $(CROSSINGS) -j 6 --out build/crossings/$$bench \
 	    > build/crossings/$$bench.log 2>&1; echo "$$bench: signoff sim exit $$?"; done
-	$(PYTHON) tools/crossings.py build/crossings $(CROSSINGS) $(CROSSING_BENCHES) > doc/crossings.md
+	signoff sim records/crossings.toml tuning --corner $(CROSSINGS_TUNING) -j 4 --out build/crossings/tuning \
+	  > build/crossings/tuning.log 2>&1; echo "tuning: signoff sim exit $$?"
+	$(PYTHON) tools/crossings.py build/crossings $(CROSSINGS) $(CROSSING_BENCHES) tuning=$(CROSSINGS_TUNING) > doc/crossings.md
 
 # every bench at the three corners, for the records in the README
 corners:

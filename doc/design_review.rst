@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan was reviewed against the specification before any circuit was drawn, and the
-second set of cases (C1 to C3) came from a later reading of the plan. Each row gives the
+The plan was reviewed against the specification before any circuit was drawn, the
+second set of cases (C1 to C3) came from a later reading of the plan, and the third (R12 to
+R19) from a review of the first transistor cut with runs on its netlists. Each row gives the
 failing case, how bad it is, what we changed, and the run that covers it. A row whose
 covering run has not been made yet says so.
 
@@ -117,6 +118,76 @@ covering run has not been made yet says so.
        stated temperature step after which it must be asserted.
      - Not built (calibration logic); the rule is in doc/calibration.md and the case in
        the pending list.
+   * - R12
+     - The slowest RC product is res and cap high at 85 C, not at -40 C, and the fastest
+       is res and cap low at -40 C. At the slow extreme code 0 sat near 2.05 MHz.
+     - Blocks tune_top and tune_bottom at crossings of the ranges
+     - Bank unit 8.25 um (71 fF differential a LSB), fixed C2 7.8 pF, C1 19.3 pF, so the
+       fixed capacitance is about 135 LSBs and the range spans a frequency ratio near 2.15
+       (doc/notes/tuning-rc-extremes.md). The tuning sweep runs from 0.8 to 4.5 MHz.
+     - Crossings record (``make crossings``, doc/crossings.md): code 0 at 2.164 MHz and
+       the largest in-band step 7.85 and 7.77 kHz with res and cap high at 85 C (ff and ss),
+       code 511 at 1.837 MHz with res and cap low at -40 C (both skews, from the
+       tuning_ends deck, because the full sweep ran past 30 minutes there).
+   * - R13
+     - At codes far from 2 MHz and Q code 0 the loop locks into short periodic patterns
+       with no fs/4 content, and the lock carries over from code to code.
+     - Blocks sndr and cal_loss
+     - Calibration dither of about three DAC units and a rule that rejects exactly periodic
+       dumps, both in the calibration logic.
+     - None yet: the calibration logic and the idle runs at the 16 coarse codes belong to
+       the behavioural model and logic, which are not built.
+   * - R14
+     - The sizing loop integrated the resonator by explicit Euler, adding -0.0245 to 1/Q.
+     - Undermined the Gm_in and tail sizing
+     - model/loop.py advances the linear part by its matrix exponential.
+     - Ring-down tests in tests/test_model.py (Q of 25, 200, 1000 and -200 within 0.5 %).
+       The clipping analysis was run again (doc/notes/resonator-clipping.md): the peak stays
+       at 3.4·I_FS, so Gm_in stays at 150 uS.
+   * - R15
+     - With the triode gates at vdd the zero-damping code moved by about 2.4 codes per
+       100 mV of supply.
+     - The resonator could go undamped after calibration
+     - Switched res_high_po Q units, each bit two halves with its switch at the sources'
+       common mode, so the Q step follows Gm (doc/notes/resonator-q-supply.md).
+     - ``qtune`` at tt: the fitted zero-damping code is 16.3, 15.4 and 15.0 at 1.7, 1.8 and
+       1.9 V, and 14.6, 15.4 and 16.5 at -3, 27 and 57 C, so the code picked at 1.8 V and
+       27 C (14) stays damped. At the crossings the zero lies between code 9.9 and 29.4, and
+       q_step reaches 0.0048 with res and cap low at -40 C. The recalibration rule belongs to
+       the calibration logic, not built.
+   * - R16
+     - The DAC drive over Gm_in spread by 4.9 % (sigma) over mismatch.
+     - Tone fails on silicon, about one part in twelve at ss_cold
+     - IBIAS itself through R_ref, a large replica of the new gmin at 3/10 of its current,
+       one degenerated mirror into six iref units that are the DAC's own degenerated unit,
+       and the DAC's tails on iref directly (doc/notes/full-scale-mismatch.md).
+     - Row dac_full_scale_spread of signoff/pukres.toml, 12 samples through the DAC cell
+       itself: 0.56, 0.61 and 0.53 % at tt, ss_cold and ff_hot against 1 %.
+   * - R17
+     - The supply-current row measures the analog core only; the logic at 8 MHz adds about
+       0.2 uA a flip-flop.
+     - supply_current can fail once the logic exists
+     - Clock gating at done, and the logic's power added to the row's figure.
+     - None yet: no calibration logic. The analog core draws 0.862 mA at tt, which leaves
+       38 uA for the logic.
+   * - R18
+     - Per-device .noise put half the noise power in tails and overhead and a fifth in the
+       loads; trimming overhead alone could not reach 30 nV/rtHz.
+     - noise cannot be met by trimming overhead alone
+     - Third attempt: a midpoint tail in gmin, degenerated DAC tails and iref, degenerated
+       CMFB injectors, filtered bias nets. The floor is in doc/notes/noise-third-attempt.md.
+     - Row noise: 35.6, 35.0 and 34.8 nV/rtHz, missed and pending. The noise bench prints
+       each block's share (noise.gmin_nv and so on) and every device's in its run folder.
+   * - R19
+     - gm1 and gm2 compress within the loop's own swing (10 % point 347 mV against a
+       node-2 peak near 0.4 V).
+     - Blocks sndr on the model and costs SNDR on silicon
+     - Wider pairs and re-trimmed degeneration only. No cell that holds 10 % to 0.65 V fits
+       the supply-current row and 1.62 V (doc/notes/resonator-linear-range.md), so the
+       finding stays open in signoff/pending.
+     - Resonator bench: 10 % points 350, 339 and 355 mV at tt, ss_cold and ff_hot.
+       Transistor SNDR at tt (``make sndr``): 50.8 dB on the first cut, 47.2 dB on this
+       version before the last Q change, both short of 54 dB and listed as pending.
 
 Gm_in at 150 uS
 ---------------
@@ -124,7 +195,9 @@ Gm_in at 150 uS
 The peak current that gm1 and gm2 must deliver is set by the DAC, which the full scale
 ties to Gm_in·V_FS. In the sampled loop (``model/loop.py``) it is about 3.5·I_FS at -6 dBFS
 whatever Gm1 and Gm2 are, and a limit just above that peak already cost 1.4 dB of recovered
-tone (doc/notes/resonator-clipping.md). With Gm_in at 250 uS the four tails alone would draw
+tone (doc/notes/resonator-clipping.md). The loop that gave these numbers integrated by explicit
+Euler (R14); run again with an exact update, it puts the peak at 3.4·I_FS, so the choice stands.
+With Gm_in at 250 uS the four tails alone would draw
 about 0.9 mA. We chose 150 uS, which keeps every tail above its peak within the
 supply-current row, at the cost of noise: the node-1 sources are referred to the input
 through a smaller Gm_in.

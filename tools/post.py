@@ -38,6 +38,22 @@ def tuning(run_dir: Path) -> None:
     print(f"msb_step_error_max = {max(abs(error) for _, error in transitions):.4f}")
 
 
+def tuning_ends(run_dir: Path) -> None:
+    fc = {}
+    for path in sorted(run_dir.glob("ac_cap_*.txt")):
+        code = int(path.stem.rsplit("_", 1)[1])
+        try:
+            fc[code] = fit_resonance(*read_ac(path)).fc
+        except ValueError as error:
+            raise ValueError(f"capacitor code {code}: {error}") from None
+    missing = [code for code in (0, 1, 510, 511) if code not in fc]
+    if missing:
+        raise ValueError(f"no run at capacitor codes {missing}")
+    print(f"fc_top_mhz = {fc[0] / 1e6:.6f}")
+    print(f"fc_bottom_mhz = {fc[511] / 1e6:.6f}")
+    print(f"step_top_khz = {(fc[0] - fc[1]) / 1e3:.4f}")
+
+
 def thermometer_steps(fc):
     """Step at each thermometer transition, and its error against the mean of the eight steps around it."""
     result = []
@@ -63,7 +79,7 @@ def comparator_offset(run_dir: Path) -> None:
     print(f"hysteresis_mv = {result.hysteresis * 1e3:.4f}")
 
 
-POSTS = {"tuning": tuning, "comparator_offset": comparator_offset}
+POSTS = {"tuning": tuning, "tuning_ends": tuning_ends, "comparator_offset": comparator_offset}
 
 
 def main(argv) -> int:
