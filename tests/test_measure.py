@@ -347,7 +347,7 @@ def test_sndr_refuses_bad_input():
 # per-device noise
 
 def test_noise_by_instance_groups_and_refers():
-    names, values = read_ascii_raw(CASES / "noise_devices.raw")
+    names, values = read_ascii_raw(CASES / "noise_devices_ascii.txt")
     table = noise_by_instance(names, values, 1)
     assert set(table) == {"xdut.xgmin.xmt1", "xdut.xreso.xr1p", "rsp"}
     assert abs(table["xdut.xgmin.xmt1"] - 3e-9) < 1e-12
@@ -356,7 +356,7 @@ def test_noise_by_instance_groups_and_refers():
 
 
 def test_noise_by_instance_refuses_a_short_sum(tmp_path):
-    names, values = read_ascii_raw(CASES / "noise_devices.raw")
+    names, values = read_ascii_raw(CASES / "noise_devices_ascii.txt")
     values = values.copy()
     values[1, names.index("onoise_r.xdut.xreso.xr1p.rbody")] = 0
     with pytest.raises(ValueError):
@@ -367,7 +367,7 @@ def test_noise_by_instance_refuses_a_short_sum(tmp_path):
 
 def test_read_ascii_raw_refuses_garbage(tmp_path):
     truncated = tmp_path / "short.raw"
-    truncated.write_text("\n".join((CASES / "noise_devices.raw").read_text().splitlines()[:-3]))
+    truncated.write_text("\n".join((CASES / "noise_devices_ascii.txt").read_text().splitlines()[:-3]))
     with pytest.raises(ValueError):
         read_ascii_raw(truncated)
     with pytest.raises(ValueError):
