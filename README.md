@@ -107,7 +107,7 @@ At -40 C with res and cap low the full 512-code tuning sweep did not finish with
 
 ### Runs that cover design-review findings
 
-- Idle run at tt (`make idle`) on the first cut: over 256 clocks after 128 of settling the bit stream toggles 42 times with the dither on and 45 times with it off, and the fs/4 amplitude of the Hann-windowed stream is 0.0034 of full scale with the dither on. The stream neither sticks (R1) nor locks into alternating bits (case C1) at this corner. It has not been run again on this version.
+- Idle runs (`signoff sim signoff/pukres.toml idle --corner tt,ss_cold,ff_hot`, input at rest, Q code 0, the capacitor code nearest 2 MHz): over 256 clocks after 128 of settling the bit stream toggles 46, 42 and 46 times with the dither on and 47, 62 and 26 times with it off at tt, ss_cold and ff_hot, and the fs/4 amplitude of the Hann-windowed stream is 0.0031, 0.0031 and 0.0024 of full scale with the dither on. The stream neither sticks (R1) nor locks into alternating bits (case C1) at these corners.
 - Operating point at ss_cold (`make op`, 212 analog transistors of the core): 117 strong-inversion devices are saturated, the smallest margins being 110 mV (gm2's tail) and 113 mV (gmin's tail units), and 14 weak-inversion devices are saturated. The only devices in triode are two NMOS of the SR latch, which the AC operating point leaves balanced at mid-rail because the clock is held low there, and 79 switches and unused bits are off. `op_report.txt` in the run folder lists each device.
 
 ## Running it
