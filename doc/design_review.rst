@@ -23,8 +23,9 @@ covering run has not been made yet says so.
      - Blocks tone, sndr, cal_loss
      - DC block (series MIM, res_high_po bias, corner near 80 kHz) at the preamp input.
        A dump with no bit transition is invalid in calibration.
-     - Idle transistor run at tt (``make idle``): 42 toggles in 256 clocks and an fs/4
-       amplitude of 0.0034 with the dither on. Calibration not built.
+     - Idle transistor runs at tt, ss_cold and ff_hot (idle bench): 46, 42 and 46 toggles
+       in 256 clocks and an fs/4 amplitude of 0.0031, 0.0031 and 0.0024 with the dither on.
+       Calibration not built.
    * - R2
      - Dither injected into a resonator node is not noise-shaped and raises the in-band
        floor to about -44 dBFS.
