@@ -4,7 +4,7 @@
 
 * common-mode reference, one DAC unit on iref into a diode of one source unit
 xcmn pgate iref scm vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrcmn scm vss vss sky130_fd_pr__res_high_po w=0.35 l=94
+xrcmn scm vss vss sky130_fd_pr__res_high_po w=0.35 l=94 ; degenerated like the iref units, so it copies 3.2 uA
 xcmd pgate pgate pdiode vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xrcmd vdd pdiode vdd sky130_fd_pr__res_high_po w=0.35 l=47
 
@@ -147,7 +147,7 @@ xrn2n_5 vdd psn2n_5 vdd sky130_fd_pr__res_high_po w=0.35 l=47
 * way, referred to node 2. dith_en low opens the leg, so it draws nothing outside calibration.
 * Minimum switches keep dp and dn light.
 xtd taild iref std vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrtd std vss vss sky130_fd_pr__res_high_po w=0.35 l=94
+xrtd std vss vss sky130_fd_pr__res_high_po w=0.35 l=94 ; as a tail unit
 xden steer dith_en taild vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xddp dp dith steer vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xddn dn dithb steer vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
