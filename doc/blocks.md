@@ -28,7 +28,7 @@ A "Gm" here is the single-ended output current per differential input volt, i = 
 | Gm1, Gm2 | 250 uS each | C1 = 19.3 pF differential, so Gm/C = ω0 at 2 MHz with the transconductors' own capacitance |
 | Full scale | 200 mV peak differential | I_FS = Gm_in·V_FS = 30 uA |
 | DAC | drive I1 = 0.96·I_FS = 28.8 uA, I2 = 0.56·I1 = 16.1 uA | a steered pair of tail I gives a drive of I/2 in the convention above, so the tails are 57.6 and 32 uA, 18 and 10 unit cells of 3.2 uA |
-| gm1 and gm2 peak signal current | about 95 uA at −6 dBFS | one 262 uA tail at the midpoint of each split degeneration, 131 uA a side; incremental Gm is down 10 % at 0.35 V differential input |
+| gm1 and gm2 peak signal current | 104 uA at −6 dBFS in the sizing loop, 84 uA in the first cut's transistor loop (doc/notes/resonator-clipping.md) | one 262 uA tail at the midpoint of each split degeneration, 131 uA a side; incremental Gm is down 10 % at 0.35 V differential input |
 | C2 | 7.8 pF fixed plus the 9-bit bank, LSB 71 fF differential | the fixed part with the parasitics is about 135 LSBs |
 
 ## Bias nets
