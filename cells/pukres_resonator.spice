@@ -117,9 +117,4 @@ xc1b n1n n1p sky130_fd_pr__cap_mim_m3_1 w=21.8 l=21.8 m=10
 xc2a n2p n2n sky130_fd_pr__cap_mim_m3_1 w=19.65 l=19.65 m=5 ; 10 x 0.78 pF, 135 bank LSBs with the parasitics, code 0 at 2.17 MHz with res and cap high at 85 C
 xc2b n2n n2p sky130_fd_pr__cap_mim_m3_1 w=19.65 l=19.65 m=5
 
-* estimated wire load
-cw1p n1p vss 200f
-cw1n n1n vss 200f
-cw2p n2p vss 200f
-cw2n n2n vss 200f
 .ends pukres_resonator

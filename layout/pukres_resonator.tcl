@@ -1,0 +1,577 @@
+# pukres_resonator layout: device rows with m2 tracks, m3 spines on the left, MIM field on top
+
+set top pukres_resonator
+set scratch build/magic/$top
+file delete -force $scratch
+file mkdir $scratch build/gds
+addpath $scratch
+drc off
+snap internal
+
+proc q {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [q $x1]um [q $y1]um [q $x2]um [q $y2]um
+    paint $layer
+}
+
+# device cells
+
+# Every device is drawn by the kit's own proc in a cell of its own. The saved .mag is read back
+# for the li-m1 contacts, which are the device's terminals: those above the origin are gates and
+# resistor tops, the rest are sources, drains and resistor bottoms.
+proc devcell {name gen params {chain 0}} {
+    global top scratch pins bbox
+    set cell ${top}_$name
+    load $cell -silent
+    box 0 0 0 0
+    sky130::${gen}_draw [dict merge [sky130::${gen}_defaults] $params]
+    save $scratch/$cell
+    set up {}
+    set down {}
+    set contacts {}
+    set layer ""
+    set bb {1e9 1e9 -1e9 -1e9}
+    set f [open $scratch/$cell.mag]
+    foreach line [split [read $f] \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {![regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} continue
+        foreach v {x1 y1 x2 y2} { set $v [expr {[set $v] * 0.005}] }
+        if {$layer eq "checkpaint"} continue
+        set bb [list [expr {min([lindex $bb 0], $x1)}] [expr {min([lindex $bb 1], $y1)}] \
+                    [expr {max([lindex $bb 2], $x2)}] [expr {max([lindex $bb 3], $y2)}]]
+        if {$layer eq "viali"} { lappend contacts [list $x1 $y1 $x2 $y2] }
+    }
+    close $f
+
+    # Magic stores a contact in several tiles: join those stacked in one column
+    set merged {}
+    foreach r [lsort -real -index 1 [lsort -real -index 0 $contacts]] {
+        lassign $r x1 y1 x2 y2
+        set joined 0
+        for {set i 0} {$i < [llength $merged]} {incr i} {
+            lassign [lindex $merged $i] mx1 my1 mx2 my2
+            if {$mx1 == $x1 && $mx2 == $x2 && $y1 <= $my2 + 0.001 && $y2 >= $my1 - 0.001} {
+                lset merged $i [list $x1 [expr {min($y1, $my1)}] $x2 [expr {max($y2, $my2)}]]
+                set joined 1
+                break
+            }
+        }
+        if {!$joined} { lappend merged $r }
+    }
+    foreach r $merged {
+        lassign $r x1 y1 x2 y2
+        if {$y1 + $y2 > 0} {
+            lappend up [list [expr {($x1 + $x2) / 2}] $y2 [expr {$x2 - $x1}]]
+        } else {
+            lappend down [list [expr {($x1 + $x2) / 2}] $y1 [expr {$x2 - $x1}]]
+        }
+    }
+    set up [lsort -real -index 0 $up]
+    set down [lsort -real -index 0 $down]
+
+    # series chain: join the heads alternately at the bottom and the top
+    if {$chain} {
+        set n [llength $up]
+        for {set i 0} {$i < $n - 1} {incr i} {
+            if {$i % 2 == 0} {
+                set a [lindex $down $i]; set b [lindex $down [expr {$i + 1}]]
+                set y [lindex $a 1]
+                rect m1 [expr {[lindex $a 0] - 0.12}] $y [expr {[lindex $b 0] + 0.12}] [expr {$y + 0.4}]
+            } else {
+                set a [lindex $up $i]; set b [lindex $up [expr {$i + 1}]]
+                set y [lindex $a 1]
+                rect m1 [expr {[lindex $a 0] - 0.12}] [expr {$y - 0.4}] [expr {[lindex $b 0] + 0.12}] $y
+            }
+        }
+        if {$n % 2} {
+            set up [list [lindex $up 0]]
+            set down [list [lindex $down end]]
+        } else {
+            set up [list [lindex $up 0] [lindex $up end]]
+            set down {}
+        }
+        save $scratch/$cell
+    }
+    set pins($cell) [list $up $down]
+    set bbox($cell) $bb
+    return $cell
+}
+
+proc mos {name gen w l nf} {
+    devcell $name sky130_fd_pr__$gen [list w $w l $l nf $nf guard 0 botc 0 topc 1]
+}
+
+proc res {name w l nx {chain 0}} {
+    set gen [dict get {0.35 0p35 0.69 0p69 1.41 1p41} $w]
+    devcell $name sky130_fd_pr__res_high_po_$gen [list w $w l $l nx $nx snake 0 guard 0] $chain
+}
+
+# long resistor as a chain of straight segments near 27 um
+proc chain {name w total} {
+    set n [expr {max(1, round($total / 27.2))}]
+    res $name $w [q [expr {double($total) / $n}]] $n 1
+}
+
+set gm    [mos gm nfet_01v8_lvt 30 0.5 1]
+set tail  [mos tail nfet_01v8 16 2 28]
+set tdum  [mos tdum nfet_01v8 16 2 1]
+set tq    [mos tq nfet_01v8 8 2 4]
+set tb    [mos tb nfet_01v8 8 2 2]
+set tdum8 [mos tdum8 nfet_01v8 8 2 1]
+set qp    [mos q nfet_01v8_lvt 6 0.5 1]
+set sw2   [mos sw2 nfet_01v8 2 0.15 1]
+set sw1   [mos sw1 nfet_01v8 1 0.15 1]
+set n4    [mos n4 nfet_01v8 4 2 1]
+set en    [mos e nfet_01v8_lvt 4 1 1]
+set load  [mos load pfet_01v8_lvt 40 2 1]
+set p8    [mos p8 pfet_01v8 8 2 1]
+set dp    [mos d pfet_01v8_lvt 2 1 1]
+set ip    [mos i pfet_01v8_lvt 8 1 1]
+
+set rdeg  [res rdeg 1.41 5 1]
+set rl12  [res rl12 0.69 39.3 12]
+set rl11  [res rl11 0.69 39.3 11]
+set rl1   [res rl1 0.69 39.3 1]
+set rq4   [chain rq4 0.35 27.2]
+set rq3   [chain rq3 0.35 54.4]
+set rq2   [chain rq2 0.35 108.9]
+set rq1   [chain rq1 0.35 217.8]
+set rq0   [chain rq0 0.35 435.6]
+set rqd   [res rqd 0.35 27.2 1]
+set rq    [chain rq 0.69 320]
+set r500  [chain r500 0.35 500]
+set rref  [chain rref 0.69 219.5]
+set r20   [res r20 0.35 20 1]
+set r5    [res r5 0.35 5 1]
+set r4    [res r4 0.35 4 1]
+
+# rows
+
+# A unit is {cell upnets downnets ?gap?}; a single net stands for every pin on that side.
+# Each row gets tracks on m2 above and below, reached by m1 stubs from the terminals, and a tap
+# strip beyond the tracks on each side.
+set pitch 0.8
+set tracks {}
+set taps {}
+set nwells {}
+
+# Tap columns go in wherever the next unit would end more than tapevery from the last one,
+# which keeps every diffusion within the latch-up distance of a tap.
+proc row {kind ybot x0 units {tapevery 10.0} {gap 0.6}} {
+    global pins bbox pitch tracks taps nwells
+    set placed {}
+    set columns {}
+    set x $x0
+    set ylo 1e9
+    set yhi -1e9
+    if {$tapevery > 0} {
+        lappend columns $x
+        set x [expr {$x + 0.42 + $gap}]
+    }
+    set last $x
+    foreach unit $units {
+        lassign $unit cell upnets downnets ugap
+        if {$ugap eq ""} { set ugap $gap }
+        lassign $bbox($cell) bx1 by1 bx2 by2
+        if {$tapevery > 0 && $x + $bx2 - $bx1 - $last > $tapevery} {
+            lappend columns $x
+            set x [expr {$x + 0.42 + $gap}]
+            set last $x
+        }
+        lappend placed [list $cell [expr {$x - $bx1}] $upnets $downnets]
+        set x [expr {$x + $bx2 - $bx1 + $ugap}]
+        set ylo [expr {min($ylo, $by1)}]
+        set yhi [expr {max($yhi, $by2)}]
+    }
+    if {$tapevery > 0} {
+        lappend columns $x
+        set x [expr {$x + 0.42 + $gap}]
+    }
+    set x1 [expr {$x - $gap}]
+
+    # nets per side, in order of first use
+    set pinlist {}
+    foreach side {up down} {
+        set nets($side) {}
+    }
+    foreach p $placed {
+        lassign $p cell ox upnets downnets
+        lassign $pins($cell) up down
+        foreach side {up down} list [list $up $down] given [list $upnets $downnets] {
+            set i 0
+            foreach pin $list {
+                set net [lindex $given [expr {[llength $given] == 1 ? 0 : $i}]]
+                if {$net eq ""} { error "$cell: no net for $side pin $i" }
+                lappend pinlist [list $side $net [expr {$ox + [lindex $pin 0]}] [lindex $pin 1] [lindex $pin 2]]
+                if {[lsearch $nets($side) $net] < 0} { lappend nets($side) $net }
+                incr i
+            }
+        }
+    }
+    set nd [llength $nets(down)]
+    set nu [llength $nets(up)]
+    set yc [expr {$ybot + 1.0 + ($nd + 1) * $pitch - $ylo}]
+    foreach p $placed {
+        lassign $p cell ox
+        box [q $ox]um [q $yc]um [q $ox]um [q $yc]um
+        getcell $cell child 0 0 parent [q $ox]um [q $yc]um
+    }
+
+    # track positions
+    set i 0
+    foreach net $nets(down) {
+        set ty($net,down) [expr {$yc + $ylo - ($i + 1) * $pitch}]
+        incr i
+    }
+    set i 0
+    foreach net $nets(up) {
+        set ty($net,up) [expr {$yc + $yhi + ($i + 1) * $pitch}]
+        incr i
+    }
+
+    # stubs and vias
+    foreach p $pinlist {
+        lassign $p side net px py pw
+        set y [expr {$yc + $py}]
+        set t $ty($net,$side)
+        set hw [expr {max($pw + 0.06, 0.26) / 2}]
+        if {$side eq "down"} {
+            rect m1 [expr {$px - $hw}] [expr {$t - 0.2}] [expr {$px + $hw}] $y
+        } else {
+            rect m1 [expr {$px - $hw}] $y [expr {$px + $hw}] [expr {$t + 0.2}]
+        }
+        rect via1 [expr {$px - 0.13}] [expr {$t - 0.13}] [expr {$px + 0.13}] [expr {$t + 0.13}]
+        lappend span($net,$side) $px
+    }
+    foreach side {up down} {
+        foreach net $nets($side) {
+            set xs [lsort -real $span($net,$side)]
+            lappend tracks [list $net $ty($net,$side) [expr {[lindex $xs 0] - 0.3}] [expr {[lindex $xs end] + 0.3}]]
+        }
+    }
+
+    # tap strips
+    set sub [expr {$kind eq "p" ? "vdd" : "vss"}]
+    set tb [expr {$yc + $ylo - ($nd + 1) * $pitch - 0.4}]
+    set tt [expr {$yc + $yhi + ($nu + 1) * $pitch + 0.4}]
+    lappend taps [list $kind $sub $tb [expr {$x0 - 1.0}] [expr {$x1 + 1.0}]]
+    lappend taps [list $kind $sub $tt [expr {$x0 - 1.0}] [expr {$x1 + 1.0}]]
+    foreach cx $columns {
+        tapcolumn $kind $cx $tb $tt
+    }
+    if {$kind eq "p"} {
+        lappend nwells [list [expr {$x0 - 2.0}] [expr {$tb - 1.0}] [expr {$x1 + 2.0}] [expr {$tt + 1.0}]]
+    }
+    return [list [expr {$tt + 1.0}] $x1]
+}
+
+proc tapstrip {kind y x1 x2} {
+    set d [expr {$kind eq "p" ? "nsd" : "psd"}]
+    set c [expr {$kind eq "p" ? "nsc" : "psc"}]
+    rect $d $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
+    rect $c [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
+    rect li [expr {$x1 + 0.04}] [expr {$y - 0.085}] [expr {$x2 - 0.04}] [expr {$y + 0.085}]
+    rect mcon [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
+    rect m1 [expr {$x1 + 0.15}] [expr {$y - 0.16}] [expr {$x2 - 0.15}] [expr {$y + 0.16}]
+}
+
+proc tapcolumn {kind x y1 y2} {
+    set d [expr {$kind eq "p" ? "nsd" : "psd"}]
+    set c [expr {$kind eq "p" ? "nsc" : "psc"}]
+    rect $d $x $y1 [expr {$x + 0.42}] $y2
+    rect $c [expr {$x + 0.125}] [expr {$y1 + 0.5}] [expr {$x + 0.295}] [expr {$y2 - 0.5}]
+    rect li [expr {$x + 0.085}] $y1 [expr {$x + 0.335}] $y2
+}
+
+proc abba {a b n} {
+    set out {}
+    for {set i 0} {$i < $n} {incr i} {
+        lappend out {*}[expr {$i % 2 ? [list $b $a] : [list $a $b]}]
+    }
+    return $out
+}
+
+load $top -silent
+box 0 0 0 0
+
+# spine channel on the left, rows to its right
+set nspine 60
+set x0 [expr {2.0 + $nspine * 1.0 + 2.0}]
+set y 0.0
+
+# gm1 and gm2, common centroid, degeneration halves beside each pair
+proc gmrow {drain gate source} {
+    global gm
+    set units {}
+    foreach who [abba p n 10] {
+        set u [expr {$who eq "p"}]
+        lappend units [list $gm [lindex $gate $u] [list [lindex $drain $u] [lindex $source $u]]]
+    }
+    return $units
+}
+set dgm [list $gm vss vss]
+set units [list $dgm]
+lappend units {*}[gmrow {n2p n2n} {n1n n1p} {s1n s1p}] $dgm
+lappend units [list $rdeg t1 s1p 1.0] [list $rdeg t1 s1n 1.0] [list $rdeg t2 s2p 1.0] [list $rdeg t2 s2n 1.0]
+lappend units $dgm {*}[gmrow {n1n n1p} {n2n n2p} {s2n s2p}] $dgm
+lassign [row n $y $x0 $units] y
+
+# tails, two mirrored rows of t1 and t2 drains
+proc tailcols {pattern} {
+    set cols vss
+    foreach who $pattern { lappend cols $who vss }
+    return $cols
+}
+set pa [abba t1 t2 7]
+set pb [abba t2 t1 7]
+set dt [list $tdum vss vss]
+lassign [row n $y $x0 [list $dt [list $tail tailbias [tailcols $pa]] $dt]] y
+set dt8 [list $tdum8 vss vss]
+lassign [row n $y $x0 [list $dt [list $tail tailbias [tailcols $pb]] $dt \
+    $dt8 [list $tq tailbias {vss sqp vss sqn vss}] [list $tb taildiode {vss taildiode vss}] $dt8]] y
+
+# Q pair, Q switches, CMFB pairs and nbias mirrors
+set dq [list $qp vss vss]
+set units [list $dq [list $qp n1n {n1p sqp}] [list $qp n1p {n1n sqn}] [list $qp n1p {n1n sqn}] [list $qp n1n {n1p sqp}] $dq]
+lappend units [list $sw1 vss vss 1.0] [list $sw2 q4 {q4a q4b}]
+foreach b {3 2 1 0} { lappend units [list $sw1 q$b [list q${b}a q${b}b]] }
+lappend units [list $sw1 vss vss]
+lappend units [list $n4 vss vss 1.0] [list $n4 nbias {pload vss}] [list $n4 nbias {e1 vss}] [list $n4 nbias {e2 vss}] [list $n4 vss vss]
+lappend units [list $en vss vss 1.0]
+foreach k {1 2} {
+    lappend units [list $en cm$k [list e${k}s e${k}s_source]] [list $en vref [list cmctl$k e${k}r_source]]
+}
+lappend units [list $en vss vss]
+lassign [row n $y $x0 $units] y
+
+# Q resistors, binary weighted from one segment, with the fixed part and end dummies
+proc rpair {cell a b} {
+    global pins
+    lassign $pins($cell) up down
+    if {[llength $up] == 1} { return [list $cell $a $b 1.0] }
+    return [list $cell [list $a $b] {} 1.0]
+}
+set units [list [list $rqd vss vss 1.0] [rpair $rq sqp sqn]]
+foreach b {4 3 2 1 0} {
+    set cell [set rq$b]
+    lappend units [rpair $cell sqp q${b}a] [rpair $cell q${b}b sqn]
+}
+lappend units [list $rqd vss vss 1.0]
+lassign [row n $y $x0 $units 0] y
+
+# CMFB sense, tail filter, reference and small degeneration resistors
+set units {}
+foreach k {1 2} {
+    lappend units [rpair $r500 n${k}p cm$k] [rpair $r500 n${k}n cm$k]
+}
+lappend units [rpair $r500 taildiode tailbias] [rpair $rref vref vss]
+foreach k {1 2} {
+    lappend units [list $r20 vdd d${k}s_source 1.0] [list $r20 vdd d${k}r_source 1.0]
+    lappend units [list $r5 vdd i${k}p_source 1.0] [list $r5 vdd i${k}n_source 1.0]
+    lappend units [list $r4 e${k}s_source e$k 1.0] [list $r4 e${k}r_source e$k 1.0]
+}
+lassign [row n $y $x0 $units 0] y
+
+# load source resistors
+set units [list [list $rl12 vdd l1p 1.0] [list $rl12 vdd l1n 1.0] [list $rl11 vdd l2p 1.0] [list $rl11 vdd l2n 1.0] [list $rl1 vdd lb 1.0]]
+lassign [row n $y $x0 $units 0] y
+set y [expr {$y + 2.0}]
+
+# PMOS: bias mirrors, CMFB diodes and injectors, then the two load arrays
+set units [list [list $p8 vdd vdd] [list $p8 pbias {taildiode vdd}] [list $p8 pbias {vref vdd}] [list $p8 vdd vdd]]
+lappend units [list $dp vdd vdd 1.0]
+foreach k {1 2} {
+    lappend units [list $dp e${k}s [list e${k}s d${k}s_source]] [list $dp cmctl$k [list cmctl$k d${k}r_source]]
+}
+lappend units [list $dp vdd vdd]
+lappend units [list $ip vdd vdd 1.0]
+foreach k {1 2} {
+    lappend units [list $ip cmctl$k [list n${k}p i${k}p_source]] [list $ip cmctl$k [list n${k}n i${k}n_source]]
+}
+lappend units [list $ip vdd vdd]
+lassign [row p $y $x0 $units] y
+
+set dl [list $load vdd vdd]
+set units [list $dl]
+foreach who [abba p n 11] {
+    lappend units [list $load pload [list n2$who l2$who]]
+}
+lappend units [list $load pload {pload lb}] $dl
+lassign [row p $y $x0 $units] y
+set units [list $dl]
+foreach who [abba p n 12] {
+    lappend units [list $load pload [list n1$who l1$who]]
+}
+lappend units $dl
+lassign [row p $y $x0 $units] y xrows
+
+foreach t $taps {
+    lassign $t kind net ty tx1 tx2
+    tapstrip $kind $ty $tx1 $tx2
+    lappend tracks [list $net $ty $tx1 $tx2 m1]
+}
+foreach n $nwells {
+    rect nwell {*}$n
+}
+
+# MIMs
+
+proc mim {name w} {
+    global top
+    set cell ${top}_$name
+    load $cell -silent
+    box 0 0 0 0
+    sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $w l $w]]
+    return $cell
+}
+set c1 [mim c1 21.8]
+set c2 [mim c2 19.65]
+set cs [mim cs 7]
+load $top
+
+# Each MIM terminal is brought to m5: the top plate through via4 at its centre, the bottom plate
+# through an m4 pad beside its via3 strip. m5 wires then run down to m4 buses below the field.
+proc via4pad {x y} {
+    rect m4 [expr {$x - 0.7}] [expr {$y - 0.7}] [expr {$x + 0.7}] [expr {$y + 0.7}]
+    rect via4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
+    rect m5 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
+}
+proc placemim {cell w x y} {
+    box [q $x]um [q $y]um [q $x]um [q $y]um
+    getcell $cell child 0 0 parent [q $x]um [q $y]um
+    return [list [expr {$x - 0.73}] [expr {$x + $w / 2 + 1.18}]]
+}
+
+set buses {vss n1p n1n n2p n2n cm1 cm2}
+set bpitch 2.4
+set ybus [expr {$y + 27.0}]
+set i 0
+foreach net $buses {
+    set by($net) [expr {$ybus - $i * $bpitch}]
+    incr i
+}
+set mimwires {}
+
+# bypass caps below the buses, under the ring columns where no field wire runs
+set xcs [list [expr {$x0 + 5.5}] [expr {$x0 + 17.5}] [expr {$x0 + 182.9}] [expr {$x0 + 194.9}]]
+foreach {tnet bnet} {n1p cm1 n1n cm1 n2p cm2 n2n cm2} xs $xcs {
+    set yc [expr {$y + 6.0}]
+    lassign [placemim $cs 7 $xs $yc] xt xp
+    via4pad $xt $yc
+    rect m4 [expr {$xp - 0.7}] [expr {$yc - 0.7}] [expr {$xp - 0.3}] [expr {$yc + 0.7}]
+    via4pad $xp $yc
+    lappend mimwires [list $tnet $xt $yc] [list $bnet $xp $yc]
+}
+
+# field: C1 in columns 1 to 4, C2 in 5 and 6, ring of dummies
+set px 25.2
+set py 23.6
+set fy [expr {$ybus + 2.0 + 12.0}]
+set cols {ring c1a c1b c1a c1b c2a c2b ring}
+set nrow 7
+for {set c 0} {$c < 8} {incr c} {
+    set kind [lindex $cols $c]
+    for {set r 0} {$r < $nrow} {incr r} {
+        set xc [expr {$x0 + 12.0 + $c * $px}]
+        set yc [expr {$fy + $r * $py}]
+        set ring [expr {$kind eq "ring" || $r == 0 || $r == $nrow - 1}]
+        if {$ring} {
+            placemim $c1 21.8 $xc $yc
+            rect m4 [expr {$xc + 9.8}] [expr {$yc - 1.0}] [expr {$xc + 11.5}] [expr {$yc + 1.0}]
+            if {$c < 7 && ([lindex $cols [expr {$c + 1}]] eq "ring" || $r == 0 || $r == $nrow - 1)} {
+                rect m4 [expr {$xc + 11.5}] [expr {$yc - 1.0}] [expr {$xc + $px - 10.5}] [expr {$yc + 1.0}]
+            }
+            if {$r < $nrow - 1 && ($kind eq "ring")} {
+                rect m4 [expr {$xc - 1.73}] [expr {$yc + 10.5}] [expr {$xc + 0.27}] [expr {$yc + $py - 10.5}]
+            }
+            continue
+        }
+        set w [expr {[string match c1* $kind] ? 21.8 : 19.65}]
+        set cell [expr {[string match c1* $kind] ? $c1 : $c2}]
+        lassign [placemim $cell $w $xc $yc] xt xp
+        set nodes [dict get {c1a {n1p n1n} c1b {n1n n1p} c2a {n2p n2n} c2b {n2n n2p}} $kind]
+        via4pad $xt $yc
+        rect m4 [expr {$xp - 0.7}] [expr {$yc - 0.7}] [expr {$xp - 0.3}] [expr {$yc + 0.7}]
+        via4pad $xp $yc
+        lappend mimwires [list [lindex $nodes 0] $xt $yc] [list [lindex $nodes 1] $xp $yc]
+    }
+}
+# ring to the vss bus
+set xc [expr {$x0 + 12.0}]
+rect m4 [expr {$xc - 1.73}] [expr {$by(vss) - 0.7}] [expr {$xc + 0.27}] [expr {$fy - 10.5}]
+set busx(vss) [expr {$xc - 0.73}]
+
+# m5 down or up to the buses
+foreach m $mimwires {
+    lassign $m net x yy
+    set b $by($net)
+    rect m5 [expr {$x - 1.0}] [expr {min($b, $yy) - 1.0}] [expr {$x + 1.0}] [expr {max($b, $yy) + 1.0}]
+    rect via4 [expr {$x - 0.59}] [expr {$b - 0.59}] [expr {$x + 0.59}] [expr {$b + 0.59}]
+    lappend busx($net) $x
+}
+set xright [expr {$x0 + 12.0 + 7 * $px + 13.0}]
+
+# spines
+
+set spined {}
+foreach t $tracks {
+    set net [lindex $t 0]
+    dict incr count $net
+}
+foreach net [concat $buses {vdd q4 q3 q2 q1 q0 nbias pbias}] { dict set count $net 9 }
+set i 0
+foreach net [dict keys $count] {
+    if {[dict get $count $net] < 2} continue
+    set sx($net) [expr {2.0 + $i * 1.0}]
+    incr i
+}
+if {$i > $nspine} { error "$i spines, room for $nspine" }
+
+foreach t $tracks {
+    lassign $t net ty tx1 tx2 layer
+    if {$layer eq ""} { set layer m2 }
+    if {[info exists sx($net)]} {
+        lappend sy($net) $ty
+        if {$layer eq "m1"} {
+            rect m1 [expr {$sx($net) - 0.3}] [expr {$ty - 0.16}] [expr {$tx1 + 0.5}] [expr {$ty + 0.16}]
+            rect via1 [expr {$sx($net) - 0.13}] [expr {$ty - 0.13}] [expr {$sx($net) + 0.13}] [expr {$ty + 0.13}]
+            rect m2 [expr {$sx($net) - 0.25}] [expr {$ty - 0.2}] [expr {$sx($net) + 0.25}] [expr {$ty + 0.2}]
+        }
+        set tx1 [expr {min($tx1, $sx($net) - 0.3)}]
+        rect via2 [expr {$sx($net) - 0.16}] [expr {$ty - 0.16}] [expr {$sx($net) + 0.16}] [expr {$ty + 0.16}]
+    }
+    if {$layer eq "m2"} {
+        rect m2 $tx1 [expr {$ty - 0.2}] $tx2 [expr {$ty + 0.2}]
+    }
+}
+foreach net $buses {
+    set b $by($net)
+    set bx2 [expr {[lindex [lsort -real $busx($net)] end] + 1.0}]
+    if {$net in {n2p n2n}} { set bx2 $xright }
+    rect m4 [expr {$sx($net) - 0.7}] [expr {$b - 0.7}] $bx2 [expr {$b + 0.7}]
+    rect via3 [expr {$sx($net) - 0.2}] [expr {$b - 0.2}] [expr {$sx($net) + 0.2}] [expr {$b + 0.2}]
+    lappend sy($net) $b
+}
+foreach net [array names sx] {
+    set ys [lsort -real $sy($net)]
+    set ylow [expr {min([lindex $ys 0], 0.0) - 0.3}]
+    rect m3 [expr {$sx($net) - 0.2}] $ylow [expr {$sx($net) + 0.2}] [expr {[lindex $ys end] + 0.3}]
+}
+
+# ports
+
+proc pin {net layer x y} {
+    box [q $x]um [q $y]um [q $x]um [q $y]um
+    label $net FreeSans 0.5um 0 0 0 c $layer
+    port make
+}
+foreach net {vdd vss} { pin $net m3 $sx($net) -0.1 }
+pin n1p m4 [expr {$sx(n1p) - 0.3}] $by(n1p)
+pin n1n m4 [expr {$sx(n1n) - 0.3}] $by(n1n)
+pin n2p m4 [expr {$xright - 0.5}] $by(n2p)
+pin n2n m4 [expr {$xright - 0.5}] $by(n2n)
+foreach net {q4 q3 q2 q1 q0 nbias pbias} { pin $net m3 $sx($net) -0.1 }
+
+gds write build/gds/$top.gds
+quit -noprompt
