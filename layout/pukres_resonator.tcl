@@ -171,6 +171,12 @@ proc row {kind ybot x0 units {tapevery 10.0} {gap 0.6}} {
     }
     set last $x
     foreach unit $units {
+        if {$unit eq "tap"} {
+            lappend columns $x
+            set x [expr {$x + 0.42 + $gap}]
+            set last $x
+            continue
+        }
         lassign $unit cell upnets downnets ugap
         if {$ugap eq ""} { set ugap $gap }
         lassign $bbox($cell) bx1 by1 bx2 by2
@@ -297,43 +303,35 @@ box 0 0 0 0
 
 # spine channel on the left, rows to its right
 set nspine 60
-set x0 [expr {2.0 + $nspine * 1.0 + 2.0}]
+set x0 [expr {2.0 + $nspine * 0.8 + 2.0}]
 set y 0.0
 
-# gm1 and gm2, common centroid, degeneration halves beside each pair
-proc gmrow {drain gate source} {
-    global gm
+# gm1 and gm2, common centroid in groups of four, degeneration halves between the pairs
+proc abbarow {a b n make} {
     set units {}
-    foreach who [abba p n 10] {
-        set u [expr {$who eq "p"}]
-        lappend units [list $gm [lindex $gate $u] [list [lindex $drain $u] [lindex $source $u]]]
+    set i 0
+    foreach who [abba $a $b $n] {
+        lappend units [{*}$make $who]
+        if {[incr i] % 4 == 0 && $i < 2 * $n} { lappend units tap }
     }
     return $units
 }
-set dgm [list $gm vss vss]
-set units [list $dgm]
-lappend units {*}[gmrow {n2p n2n} {n1n n1p} {s1n s1p}] $dgm
-lappend units [list $rdeg t1 s1p 1.0] [list $rdeg t1 s1n 1.0] [list $rdeg t2 s2p 1.0] [list $rdeg t2 s2n 1.0]
-lappend units $dgm {*}[gmrow {n1n n1p} {n2n n2p} {s2n s2p}] $dgm
-lassign [row n $y $x0 $units] y
-
-# tails, two mirrored rows of t1 and t2 drains
-proc tailcols {pattern} {
-    set cols vss
-    foreach who $pattern { lappend cols $who vss }
-    return $cols
+proc gm1 {who} {
+    global gm
+    dict get [list p [list $gm n1p {n2n s1p}] n [list $gm n1n {n2p s1n}]] $who
 }
-set pa [abba t1 t2 7]
-set pb [abba t2 t1 7]
-set dt [list $tdum vss vss]
-lassign [row n $y $x0 [list $dt [list $tail tailbias [tailcols $pa]] $dt]] y
-set dt8 [list $tdum8 vss vss]
-lassign [row n $y $x0 [list $dt [list $tail tailbias [tailcols $pb]] $dt \
-    $dt8 [list $tq tailbias {vss sqp vss sqn vss}] [list $tb taildiode {vss taildiode vss}] $dt8]] y
+proc gm2 {who} {
+    global gm
+    dict get [list p [list $gm n2p {n1p s2p}] n [list $gm n2n {n1n s2n}]] $who
+}
+set dgm [list $gm vss vss]
+set units [list $dgm {*}[abbarow p n 10 gm1] $dgm tap]
+lappend units [list $rdeg t1 s1p 1.0] [list $rdeg t1 s1n 1.0] tap [list $rdeg t2 s2p 1.0] [list $rdeg t2 s2n 1.0] tap
+lappend units $dgm {*}[abbarow p n 10 gm2] $dgm tap
 
-# Q pair, Q switches, CMFB pairs and nbias mirrors
+# then the Q pair, Q switches, CMFB pairs and nbias mirrors
 set dq [list $qp vss vss]
-set units [list $dq [list $qp n1n {n1p sqp}] [list $qp n1p {n1n sqn}] [list $qp n1p {n1n sqn}] [list $qp n1n {n1p sqp}] $dq]
+lappend units $dq [list $qp n1n {n1p sqp}] [list $qp n1p {n1n sqn}] [list $qp n1p {n1n sqn}] [list $qp n1n {n1p sqp}] $dq
 lappend units [list $sw1 vss vss 1.0] [list $sw2 q4 {q4a q4b}]
 foreach b {3 2 1 0} { lappend units [list $sw1 q$b [list q${b}a q${b}b]] }
 lappend units [list $sw1 vss vss]
@@ -345,7 +343,21 @@ foreach k {1 2} {
 lappend units [list $en vss vss]
 lassign [row n $y $x0 $units] y
 
-# Q resistors, binary weighted from one segment, with the fixed part and end dummies
+# tails: two mirrored halves of t1 and t2 drains, so the whole array is common centroid
+proc tailcols {pattern} {
+    set cols vss
+    foreach who $pattern { lappend cols $who vss }
+    return $cols
+}
+set dt [list $tdum vss vss]
+set dt8 [list $tdum8 vss vss]
+set units [list $dt [list $tail tailbias [tailcols [abba t1 t2 7]]] [list $tail tailbias [tailcols [abba t2 t1 7]]] $dt]
+lappend units $dt8 [list $tq tailbias {vss sqp vss sqn vss}] [list $tb taildiode {vss taildiode vss}] $dt8
+lassign [row n $y $x0 $units] y
+
+
+# Q resistors, binary weighted from one segment between end dummies, then the CMFB sense,
+# tail filter, reference and small degeneration resistors
 proc rpair {cell a b} {
     global pins
     lassign $pins($cell) up down
@@ -357,11 +369,7 @@ foreach b {4 3 2 1 0} {
     set cell [set rq$b]
     lappend units [rpair $cell sqp q${b}a] [rpair $cell q${b}b sqn]
 }
-lappend units [list $rqd vss vss 1.0]
-lassign [row n $y $x0 $units 0] y
-
-# CMFB sense, tail filter, reference and small degeneration resistors
-set units {}
+lappend units [list $rqd vss vss 2.0]
 foreach k {1 2} {
     lappend units [rpair $r500 n${k}p cm$k] [rpair $r500 n${k}n cm$k]
 }
@@ -371,14 +379,14 @@ foreach k {1 2} {
     lappend units [list $r5 vdd i${k}p_source 1.0] [list $r5 vdd i${k}n_source 1.0]
     lappend units [list $r4 e${k}s_source e$k 1.0] [list $r4 e${k}r_source e$k 1.0]
 }
-lassign [row n $y $x0 $units 0] y
 
-# load source resistors
-set units [list [list $rl12 vdd l1p 1.0] [list $rl12 vdd l1n 1.0] [list $rl11 vdd l2p 1.0] [list $rl11 vdd l2n 1.0] [list $rl1 vdd lb 1.0]]
+# load source resistors, interleaved as the loads are
+proc rl {node who} { global rl1; list $rl1 vdd l$node$who 0.6 }
+lappend units {*}[lmap who [abba p n 12] {rl 1 $who}] {*}[lmap who [abba p n 11] {rl 2 $who}] [list $rl1 vdd lb]
 lassign [row n $y $x0 $units 0] y
 set y [expr {$y + 2.0}]
 
-# PMOS: bias mirrors, CMFB diodes and injectors, then the two load arrays
+# PMOS row: bias mirrors, CMFB diodes and injectors, then the loads
 set units [list [list $p8 vdd vdd] [list $p8 pbias {taildiode vdd}] [list $p8 pbias {vref vdd}] [list $p8 vdd vdd]]
 lappend units [list $dp vdd vdd 1.0]
 foreach k {1 2} {
@@ -389,22 +397,14 @@ lappend units [list $ip vdd vdd 1.0]
 foreach k {1 2} {
     lappend units [list $ip cmctl$k [list n${k}p i${k}p_source]] [list $ip cmctl$k [list n${k}n i${k}n_source]]
 }
-lappend units [list $ip vdd vdd]
-lassign [row p $y $x0 $units] y
+lappend units [list $ip vdd vdd] tap
 
+# loads, node 1 then node 2 and the bias unit, interleaved in groups of four
+proc load1 {who} { global load; list $load pload [list n1$who l1$who] }
+proc load2 {who} { global load; list $load pload [list n2$who l2$who] }
 set dl [list $load vdd vdd]
-set units [list $dl]
-foreach who [abba p n 11] {
-    lappend units [list $load pload [list n2$who l2$who]]
-}
-lappend units [list $load pload {pload lb}] $dl
-lassign [row p $y $x0 $units] y
-set units [list $dl]
-foreach who [abba p n 12] {
-    lappend units [list $load pload [list n1$who l1$who]]
-}
-lappend units $dl
-lassign [row p $y $x0 $units] y xrows
+lappend units $dl {*}[abbarow p n 12 load1] $dl tap $dl {*}[abbarow p n 11 load2] [list $load pload {pload lb}] $dl
+lassign [row p $y $x0 $units 16.0] y
 
 foreach t $taps {
     lassign $t kind net ty tx1 tx2
@@ -523,7 +523,7 @@ foreach net [concat $buses {vdd q4 q3 q2 q1 q0 nbias pbias}] { dict set count $n
 set i 0
 foreach net [dict keys $count] {
     if {[dict get $count $net] < 2} continue
-    set sx($net) [expr {2.0 + $i * 1.0}]
+    set sx($net) [expr {2.0 + $i * 0.8}]
     incr i
 }
 if {$i > $nspine} { error "$i spines, room for $nspine" }
