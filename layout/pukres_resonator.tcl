@@ -151,7 +151,7 @@ set r4    [res r4 0.35 4 1]
 # A unit is {cell upnets downnets ?gap?}; a single net stands for every pin on that side.
 # Each row gets tracks on m2 above and below, reached by m1 stubs from the terminals, and a tap
 # strip beyond the tracks on each side.
-set pitch 0.8
+set pitch 0.5
 set tracks {}
 set taps {}
 set nwells {}
@@ -302,8 +302,8 @@ load $top -silent
 box 0 0 0 0
 
 # spine channel on the left, rows to its right
-set nspine 60
-set x0 [expr {2.0 + $nspine * 0.8 + 2.0}]
+set nspine 56
+set x0 [expr {2.0 + $nspine * 0.7 + 2.0}]
 set y 0.0
 
 # gm1 and gm2, common centroid in groups of four, degeneration halves between the pairs
@@ -514,16 +514,19 @@ set xright [expr {$x0 + 12.0 + 7 * $px + 13.0}]
 
 # spines
 
-set spined {}
+# The resonator nodes go first, each between two quiet spines, so that no node couples to
+# another along the channel.
+set count [dict create]
+foreach net {vss n1p vdd n1n tailbias n2p pload n2n nbias} { dict set count $net 9 }
 foreach t $tracks {
     set net [lindex $t 0]
     dict incr count $net
 }
-foreach net [concat $buses {vdd q4 q3 q2 q1 q0 nbias pbias}] { dict set count $net 9 }
+foreach net [concat $buses {q4 q3 q2 q1 q0 pbias}] { dict set count $net 9 }
 set i 0
 foreach net [dict keys $count] {
     if {[dict get $count $net] < 2} continue
-    set sx($net) [expr {2.0 + $i * 0.8}]
+    set sx($net) [expr {2.0 + $i * 0.7}]
     incr i
 }
 if {$i > $nspine} { error "$i spines, room for $nspine" }
@@ -542,7 +545,7 @@ foreach t $tracks {
         rect via2 [expr {$sx($net) - 0.16}] [expr {$ty - 0.16}] [expr {$sx($net) + 0.16}] [expr {$ty + 0.16}]
     }
     if {$layer eq "m2"} {
-        rect m2 $tx1 [expr {$ty - 0.2}] $tx2 [expr {$ty + 0.2}]
+        rect m2 $tx1 [expr {$ty - 0.15}] $tx2 [expr {$ty + 0.15}]
     }
 }
 foreach net $buses {
