@@ -130,8 +130,6 @@ set dp    [mos d pfet_01v8_lvt 2 1 1]
 set ip    [mos i pfet_01v8_lvt 8 1 1]
 
 set rdeg  [res rdeg 1.41 5 1]
-set rl12  [res rl12 0.69 39.3 12]
-set rl11  [res rl11 0.69 39.3 11]
 set rl1   [res rl1 0.69 39.3 1]
 set rq4   [chain rq4 0.35 27.2]
 set rq3   [chain rq3 0.35 54.4]
@@ -355,7 +353,6 @@ set units [list $dt [list $tail tailbias [tailcols [abba t1 t2 7]]] [list $tail 
 lappend units $dt8 [list $tq tailbias {vss sqp vss sqn vss}] [list $tb taildiode {vss taildiode vss}] $dt8
 lassign [row n $y $x0 $units] y
 
-
 # Q resistors, binary weighted from one segment between end dummies, then the CMFB sense,
 # tail filter, reference and small degeneration resistors
 proc rpair {cell a b} {
@@ -454,7 +451,11 @@ foreach net $buses {
 set mimwires {}
 
 # bypass caps below the buses, under the ring columns where no field wire runs
-set xcs [list [expr {$x0 + 5.5}] [expr {$x0 + 17.5}] [expr {$x0 + 182.9}] [expr {$x0 + 194.9}]]
+set px 25.2
+set py 23.6
+set xfirst [expr {$x0 + 12.0}]
+set xlast [expr {$xfirst + 7 * $px}]
+set xcs [list [expr {$xfirst - 6.5}] [expr {$xfirst + 5.5}] [expr {$xlast - 5.5}] [expr {$xlast + 6.5}]]
 foreach {tnet bnet} {n1p cm1 n1n cm1 n2p cm2 n2n cm2} xs $xcs {
     set yc [expr {$y + 6.0}]
     lassign [placemim $cs 7 $xs $yc] xt xp
@@ -465,15 +466,13 @@ foreach {tnet bnet} {n1p cm1 n1n cm1 n2p cm2 n2n cm2} xs $xcs {
 }
 
 # field: C1 in columns 1 to 4, C2 in 5 and 6, ring of dummies
-set px 25.2
-set py 23.6
 set fy [expr {$ybus + 2.0 + 12.0}]
 set cols {ring c1a c1b c1a c1b c2a c2b ring}
 set nrow 7
 for {set c 0} {$c < 8} {incr c} {
     set kind [lindex $cols $c]
     for {set r 0} {$r < $nrow} {incr r} {
-        set xc [expr {$x0 + 12.0 + $c * $px}]
+        set xc [expr {$xfirst + $c * $px}]
         set yc [expr {$fy + $r * $py}]
         set ring [expr {$kind eq "ring" || $r == 0 || $r == $nrow - 1}]
         if {$ring} {
@@ -498,9 +497,8 @@ for {set c 0} {$c < 8} {incr c} {
     }
 }
 # ring to the vss bus
-set xc [expr {$x0 + 12.0}]
-rect m4 [expr {$xc - 1.73}] [expr {$by(vss) - 0.7}] [expr {$xc + 0.27}] [expr {$fy - 10.5}]
-set busx(vss) [expr {$xc - 0.73}]
+rect m4 [expr {$xfirst - 1.73}] [expr {$by(vss) - 0.7}] [expr {$xfirst + 0.27}] [expr {$fy - 10.5}]
+set busx(vss) [expr {$xfirst - 0.73}]
 
 # m5 down or up to the buses
 foreach m $mimwires {
@@ -510,7 +508,7 @@ foreach m $mimwires {
     rect via4 [expr {$x - 0.59}] [expr {$b - 0.59}] [expr {$x + 0.59}] [expr {$b + 0.59}]
     lappend busx($net) $x
 }
-set xright [expr {$x0 + 12.0 + 7 * $px + 13.0}]
+set xright [expr {$xlast + 13.0}]
 
 # spines
 
