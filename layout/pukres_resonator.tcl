@@ -146,7 +146,8 @@ set r4    [res r4 0.35 4 1]
 
 # rows
 
-# A unit is {cell upnets downnets ?gap?}; a single net stands for every pin on that side.
+# A unit is {cell upnets downnets ?gap? ?flip?}; a single net stands for every pin on that
+# side, and the nets follow the cell's own pins even when it is flipped.
 # Each row gets tracks on m2 above and below, reached by m1 stubs from the terminals, and a tap
 # strip beyond the tracks on each side.
 set pitch 0.5
@@ -155,8 +156,9 @@ set taps {}
 set nwells {}
 
 # Tap columns go in wherever the next unit would end more than tapevery from the last one,
-# which keeps every diffusion within the latch-up distance of a tap.
-proc row {kind ybot x0 units {tapevery 10.0} {gap 0.6}} {
+# which keeps every diffusion within the latch-up distance of a tap. The nets in order, one
+# list above and one below, get the tracks nearest the devices.
+proc row {kind ybot x0 units {tapevery 10.0} {order {{} {}}} {gap 0.6}} {
     global pins bbox pitch tracks taps nwells
     set placed {}
     set columns {}
@@ -175,15 +177,17 @@ proc row {kind ybot x0 units {tapevery 10.0} {gap 0.6}} {
             set last $x
             continue
         }
-        lassign $unit cell upnets downnets ugap
+        lassign $unit cell upnets downnets ugap flip
         if {$ugap eq ""} { set ugap $gap }
+        if {$flip eq ""} { set flip 0 }
         lassign $bbox($cell) bx1 by1 bx2 by2
         if {$tapevery > 0 && $x + $bx2 - $bx1 - $last > $tapevery} {
             lappend columns $x
             set x [expr {$x + 0.42 + $gap}]
             set last $x
         }
-        lappend placed [list $cell [expr {$x - $bx1}] $upnets $downnets]
+        set ox [expr {$flip ? $x + $bx2 : $x - $bx1}]
+        lappend placed [list $cell $ox $upnets $downnets $flip]
         set x [expr {$x + $bx2 - $bx1 + $ugap}]
         set ylo [expr {min($ylo, $by1)}]
         set yhi [expr {max($yhi, $by2)}]
@@ -200,26 +204,31 @@ proc row {kind ybot x0 units {tapevery 10.0} {gap 0.6}} {
         set nets($side) {}
     }
     foreach p $placed {
-        lassign $p cell ox upnets downnets
+        lassign $p cell ox upnets downnets flip
+        set sign [expr {$flip ? -1 : 1}]
         lassign $pins($cell) up down
         foreach side {up down} list [list $up $down] given [list $upnets $downnets] {
             set i 0
             foreach pin $list {
                 set net [lindex $given [expr {[llength $given] == 1 ? 0 : $i}]]
                 if {$net eq ""} { error "$cell: no net for $side pin $i" }
-                lappend pinlist [list $side $net [expr {$ox + [lindex $pin 0]}] [lindex $pin 1] [lindex $pin 2]]
+                lappend pinlist [list $side $net [expr {$ox + $sign * [lindex $pin 0]}] [lindex $pin 1] [lindex $pin 2]]
                 if {[lsearch $nets($side) $net] < 0} { lappend nets($side) $net }
                 incr i
             }
         }
     }
+    foreach side {up down} first $order {
+        set first [lmap net $first {expr {$net in $nets($side) ? $net : [continue]}}]
+        set nets($side) [concat $first [lmap net $nets($side) {expr {$net in $first ? [continue] : $net}}]]
+    }
     set nd [llength $nets(down)]
     set nu [llength $nets(up)]
     set yc [expr {$ybot + 1.0 + ($nd + 1) * $pitch - $ylo}]
     foreach p $placed {
-        lassign $p cell ox
+        lassign $p cell ox upnets downnets flip
         box [q $ox]um [q $yc]um [q $ox]um [q $yc]um
-        getcell $cell child 0 0 parent [q $ox]um [q $yc]um
+        getcell $cell {*}[expr {$flip ? "h" : ""}] child 0 0 parent [q $ox]um [q $yc]um
     }
 
     # track positions
@@ -304,12 +313,14 @@ set nspine 56
 set x0 [expr {2.0 + $nspine * 0.7 + 2.0}]
 set y 0.0
 
-# gm1 and gm2, common centroid in groups of four, degeneration halves between the pairs
+# gm1 and gm2, common centroid in groups of four, degeneration halves between the pairs.
+# Every other unit is flipped, so neighbours face each other drain to drain or source to source
+# and no device sees its own drain beside its own source.
 proc abbarow {a b n make} {
     set units {}
     set i 0
     foreach who [abba $a $b $n] {
-        lappend units [{*}$make $who]
+        lappend units [list {*}[{*}$make $who] "" [expr {$i % 2}]]
         if {[incr i] % 4 == 0 && $i < 2 * $n} { lappend units tap }
     }
     return $units
@@ -339,7 +350,7 @@ foreach k {1 2} {
     lappend units [list $en cm$k [list e${k}s e${k}s_source]] [list $en vref [list cmctl$k e${k}r_source]]
 }
 lappend units [list $en vss vss]
-lassign [row n $y $x0 $units] y
+lassign [row n $y $x0 $units 10.0 {{n1p vss n1n t1 n2p t2 n2n nbias} {s1p n2n n2p s1n s2p n1p n1n s2n}}] y
 
 # tails: two mirrored halves of t1 and t2 drains, so the whole array is common centroid
 proc tailcols {pattern} {
@@ -380,7 +391,7 @@ foreach k {1 2} {
 # load source resistors, interleaved as the loads are
 proc rl {node who} { global rl1; list $rl1 vdd l$node$who 0.6 }
 lappend units {*}[lmap who [abba p n 12] {rl 1 $who}] {*}[lmap who [abba p n 11] {rl 2 $who}] [list $rl1 vdd lb]
-lassign [row n $y $x0 $units 0] y
+lassign [row n $y $x0 $units 0 {{vss n1p cm1 n1n vdd n2p cm2 n2n taildiode} {}}] y
 set y [expr {$y + 2.0}]
 
 # PMOS row: bias mirrors, CMFB diodes and injectors, then the loads
@@ -401,7 +412,7 @@ proc load1 {who} { global load; list $load pload [list n1$who l1$who] }
 proc load2 {who} { global load; list $load pload [list n2$who l2$who] }
 set dl [list $load vdd vdd]
 lappend units $dl {*}[abbarow p n 12 load1] $dl tap $dl {*}[abbarow p n 11 load2] [list $load pload {pload lb}] $dl
-lassign [row p $y $x0 $units 16.0] y
+lassign [row p $y $x0 $units 16.0 {{} {l1p n1p n1n l1n l2p n2p n2n l2n}}] y
 
 foreach t $taps {
     lassign $t kind net ty tx1 tx2
@@ -440,7 +451,7 @@ proc placemim {cell w x y} {
     return [list [expr {$x - 0.73}] [expr {$x + $w / 2 + 1.18}]]
 }
 
-set buses {vss n1p n1n n2p n2n cm1 cm2}
+set buses {vss n1p cm1 n1n cm2 n2p n2n}
 set bpitch 2.4
 set ybus [expr {$y + 27.0}]
 set i 0
