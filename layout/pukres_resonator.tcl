@@ -388,9 +388,10 @@ foreach k {1 2} {
     lappend units [list $r4 e${k}s_source e$k 1.0] [list $r4 e${k}r_source e$k 1.0]
 }
 
-# load source resistors, interleaved as the loads are
+# load source resistors, interleaved as the loads are, between end dummies
 proc rl {node who} { global rl1; list $rl1 vdd l$node$who 0.6 }
-lappend units {*}[lmap who [abba p n 12] {rl 1 $who}] {*}[lmap who [abba p n 11] {rl 2 $who}] [list $rl1 vdd lb]
+set drl [list $rl1 vss vss 0.6]
+lappend units $drl {*}[lmap who [abba p n 12] {rl 1 $who}] {*}[lmap who [abba p n 11] {rl 2 $who}] [list $rl1 vdd lb 0.6] $drl
 lassign [row n $y $x0 $units 0 {{vss n1p cm1 n1n vdd n2p cm2 n2n taildiode} {}}] y
 set y [expr {$y + 2.0}]
 
