@@ -107,10 +107,17 @@ proc res {name w l nx {chain 0}} {
     devcell $name sky130_fd_pr__res_high_po_$gen [list w $w l $l nx $nx snake 0 guard 0] $chain
 }
 
-# long resistor as a chain of straight segments near 27 um
-proc chain {name w total} {
-    set n [expr {max(1, round($total / 27.2))}]
-    res $name $w [q [expr {double($total) / $n}]] $n 1
+# Long resistor as a chain of straight segments near seg um. Each extra segment brings the
+# model's head resistance, worth about 1 um of body, so a trimmed chain is drawn that much
+# shorter, up to the 0.9 % that LVS still accepts.
+proc chain {name w total {seg 27.2} {trim 0}} {
+    set n [expr {max(1, round($total / $seg))}]
+    set drawn [expr {double($total)}]
+    if {$trim} {
+        set head [expr {0.247 + 345.8 * $w / (($w + 0.156) * 325.0)}]
+        set drawn [expr {$total - min(($n - 1) * $head, 0.009 * $total)}]
+    }
+    res $name $w [q [expr {$drawn / $n}]] $n 1
 }
 
 set gm    [mos gm nfet_01v8_lvt 30 0.5 1]
@@ -137,9 +144,9 @@ set rq2   [chain rq2 0.35 108.9]
 set rq1   [chain rq1 0.35 217.8]
 set rq0   [chain rq0 0.35 435.6]
 set rqd   [res rqd 0.35 27.2 1]
-set rq    [chain rq 0.69 320]
-set r500  [chain r500 0.35 500]
-set rref  [chain rref 0.69 219.5]
+set rq    [chain rq 0.69 320 40 1]
+set r500  [chain r500 0.35 500 40 1]
+set rref  [chain rref 0.69 219.5 40 1]
 set r20   [res r20 0.35 20 1]
 set r5    [res r5 0.35 5 1]
 set r4    [res r4 0.35 4 1]
