@@ -2,6 +2,7 @@
 CONFIG := signoff/pukres.toml
 CORNER ?= tt
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 SIM := signoff sim $(CONFIG)
 TONE_DIR = build/signoff/pukres.sim.tone/spec/tone/$(CORNER)
 TONE_ARGS ?=
@@ -9,43 +10,79 @@ TONE_SETTLE ?= 128
 TONE_WINDOW ?= 512
 TONE_PLOT ?= doc/plots/tone_$(CORNER).png
 
-.PHONY: all tone test pytest signoff pending tuning qtune noise cmfb comparator dac resonator idle op sndr corners crossings comparator_offset clean
+.PHONY: all tone test pytest signoff pending gds layout_plots bank resonator_q tuning qtune noise cmfb comparator dac resonator idle op sndr corners crossings comparator_offset clean
 
 all: tone
 
 # main job: the transistor tone run, its recovered amplitude and spectrum
 # signoff sim exits non-zero while the agreement row has no model to compare with, so the run is
 # judged by the bench's own figures: error_db is printed only once the transient has worked.
-tone:
+tone: gds
 	-PUKRES_TONE_ARGS="$(TONE_ARGS) --settle $(TONE_SETTLE) --window $(TONE_WINDOW)" $(SIM) tone --corner $(CORNER)
 	@grep -q '^error_db = ' $(TONE_DIR)/command.log || { echo "tone: the transistor run gave no tone figure" >&2; exit 1; }
 	$(PYTHON) tools/spectrum.py $(TONE_DIR)/tone_bits.txt $(TONE_PLOT) $(TONE_SETTLE) $(TONE_WINDOW)
 
 # what CI runs
-test: pytest pending signoff
+test: pytest pending gds signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# the modulator, then each drawn block alone
+signoff: gds
 	signoff run $(CONFIG)
+	for cell in $(DRAWN); do signoff run signoff/$$cell.toml || exit 1; done
+
+# drawn blocks: each GDS from its Magic script, and the modulator's netlist of it
+# signoff extracts every finger and unit as a device of its own; the modulator's benches
+# simulate the same extraction with parallel devices merged (tools/merge_parallel.py).
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := pukres_resonator
+GDS := $(DRAWN:%=build/gds/%.gds)
+MERGED := $(DRAWN:%=build/merged/%.spice)
+
+gds: $(GDS) $(MERGED)
+
+build/merged/%.spice: build/gds/%.gds cells/%.spice tools/merge_parallel.py
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) tools/merge_parallel.py build/extracted/$*.spice $@
+
+build/gds/%.gds: layout/%.tcl
+	mkdir -p build/gds
+	rm -f $@
+	$(MAGIC) $< < /dev/null > build/gds/$*.log 2>&1 || { tail -20 build/gds/$*.log >&2; exit 1; }
+	@test -s $@ || { tail -20 build/gds/$*.log >&2; echo "$<: no GDS written" >&2; exit 1; }
+
+# layout pictures for the README (klayout's Python)
+layout_plots: gds
+	for cell in $(DRAWN); do $(PYTHON_EXE) tools/layout_png.py build/gds/$$cell.gds doc/plots/layout_$$cell.png; done
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
 # one bench at one corner
-tuning qtune noise cmfb comparator dac resonator gmin idle:
+# The resonator and op benches probe devices by their schematic names, so they run on the schematic.
+tuning qtune noise cmfb comparator dac gmin idle: gds
 	$(SIM) $@ --corner $(CORNER)
 
-op:
-	$(SIM) op --corner ss_cold
+resonator: gds
+	$(SIM) $@ --corner $(CORNER) --schematic
+
+op: gds
+	$(SIM) op --corner ss_cold --schematic
+
+bank: gds
+	signoff sim signoff/pukres_capbank.toml bank --corner $(CORNER)
+
+resonator_q: gds
+	signoff sim signoff/pukres_resonator.toml resonator_q --corner $(CORNER)
 
 # in-band SNDR of the transistor loop, about an hour a corner, outside CI
-sndr:
+sndr: gds
 	signoff sim records/pukres_records.toml sndr --corner $(CORNER)
 
 # comparator offset and hysteresis referred to node 2, with mismatch samples, outside CI
-comparator_offset:
+comparator_offset: gds
 	signoff sim records/pukres_records.toml comparator_offset --corner tt,ss_cold,ff_hot --samples 5
 
 # block benches, tuning, Q and tone at the crossings of the specification's ranges, outside CI
@@ -56,7 +93,7 @@ comparator_offset:
 CROSSINGS := ff_lowv_hot,ss_highv_cold,ss_fastrc_cold,ff_fastrc_cold,ff_slowrc_hot,ss_slowrc_hot
 CROSSINGS_TUNING := ff_lowv_hot,ss_highv_cold,ff_slowrc_hot,ss_slowrc_hot
 CROSSING_BENCHES := comparator dac gmin resonator cmfb noise tuning_ends qtune tone
-crossings:
+crossings: gds
 	mkdir -p build/crossings
 	for bench in $(CROSSING_BENCHES); do \
 	  signoff sim records/crossings.toml $$bench --corner $(CROSSINGS) -j 6 --out build/crossings/$$bench \
@@ -66,7 +103,7 @@ crossings:
 	$(PYTHON) tools/crossings.py build/crossings $(CROSSINGS) $(CROSSING_BENCHES) tuning=$(CROSSINGS_TUNING) > doc/crossings.md
 
 # every bench at the three corners, for the records in the README
-corners:
+corners: gds
 	for c in tt ss_cold ff_hot; do for b in tuning qtune noise cmfb tone; do $(SIM) $$b --corner $$c; done; done
 
 clean:

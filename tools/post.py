@@ -54,6 +54,66 @@ def tuning_ends(run_dir: Path) -> None:
     print(f"step_top_khz = {(fc[0] - fc[1]) / 1e3:.4f}")
 
 
+def bank(run_dir: Path) -> None:
+    capacitance, loss = {}, {}
+    for code in range(512):
+        values = np.loadtxt(run_dir / f"bank_{code}.txt", ndmin=2)
+        if values.shape[1] != 3:
+            raise ValueError(f"bank_{code}.txt: expected frequency, capacitance and 1/Q")
+        capacitance[code], loss[code] = values[0, 1], values[0, 2]
+
+    with open(run_dir / "bank.csv", "w") as table:
+        table.write("cap_code,c_diff_f,inv_q\n")
+        for code in range(512):
+            table.write(f"{code},{capacitance[code]:.9g},{loss[code]:.6g}\n")
+
+    # differential nonlinearity against the mean step over the full range
+    steps = np.diff([capacitance[code] for code in range(512)])
+    lsb = (capacitance[511] - capacitance[0]) / 511
+    dnl = steps / lsb - 1
+    print(f"c0_ff = {capacitance[0] * 1e15:.2f}")
+    print(f"c511_ff = {capacitance[511] * 1e15:.2f}")
+    print(f"lsb_ff = {lsb * 1e15:.4f}")
+    print(f"dnl_max_lsb = {np.max(np.abs(dnl)):.4f}")
+    print(f"dnl_worst_code = {int(np.argmax(np.abs(dnl))) + 1}")
+    print(f"inv_q_max = {max(loss.values()):.3e}")
+
+
+def resonator_q(run_dir: Path) -> None:
+    # Near the centre the node-1 admittance is smooth even at high Q: its imaginary part
+    # crosses zero at the centre with a slope of 2 C1, and its real part is the net damping
+    # of both nodes referred to node 1.
+    inv_q = {}
+    for code in range(32):
+        frequency, voltage = read_ac(run_dir / f"resonator_q_{code}.txt")
+        admittance = 1 / voltage
+        crossings = np.nonzero((admittance.imag[:-1] < 0) & (admittance.imag[1:] >= 0))[0]
+        if len(crossings) != 1:
+            raise ValueError(f"Q code {code}: {len(crossings)} centres between 1 and 5 MHz")
+        k = crossings[0]
+        share = -admittance.imag[k] / (admittance.imag[k + 1] - admittance.imag[k])
+        centre = frequency[k] + share * (frequency[k + 1] - frequency[k])
+        conductance = admittance.real[k] + share * (admittance.real[k + 1] - admittance.real[k])
+        c1 = (admittance.imag[k + 1] - admittance.imag[k]) / (2 * np.pi * (frequency[k + 1] - frequency[k])) / 2
+        inv_q[code] = conductance / (2 * np.pi * centre * c1)
+        if code == 0:
+            print(f"fc_mhz = {centre / 1e6:.6f}")
+            print(f"c1_pf = {c1 * 1e12:.4f}")
+
+    with open(run_dir / "resonator_q.csv", "w") as table:
+        table.write("q_code,inv_q\n")
+        for code, value in inv_q.items():
+            table.write(f"{code},{value:.6g}\n")
+
+    print(f"inv_q_code0 = {inv_q[0]:.5f}")
+    print(f"inv_q_code31 = {inv_q[31]:.5f}")
+    signs = [code for code in range(31) if inv_q[code] > 0 >= inv_q[code + 1]]
+    if len(signs) != 1:
+        raise ValueError(f"damping changes sign {len(signs)} times over the Q codes")
+    code = signs[0]
+    print(f"q_code_zero = {code + inv_q[code] / (inv_q[code] - inv_q[code + 1]):.3f}")
+
+
 def thermometer_steps(fc):
     """Step at each thermometer transition, and its error against the mean of the eight steps around it."""
     result = []
@@ -79,7 +139,7 @@ def comparator_offset(run_dir: Path) -> None:
     print(f"hysteresis_mv = {result.hysteresis * 1e3:.4f}")
 
 
-POSTS = {"tuning": tuning, "tuning_ends": tuning_ends, "comparator_offset": comparator_offset}
+POSTS = {"tuning": tuning, "bank": bank, "resonator_q": resonator_q, "tuning_ends": tuning_ends, "comparator_offset": comparator_offset}
 
 
 def main(argv) -> int:

@@ -2,7 +2,7 @@
 
 pukres is a continuous-time bandpass sigma-delta modulator on SKY130 for the sensor platform's inductive and capacitive position sensors. It digitizes a 2 MHz carrier over 20 kHz with an 8 MHz clock (fs/4), from 1.62 to 1.98 V and -40 to 85 C. A differential transconductor turns the sensor voltage into current, a gm-C resonator at fs/4 integrates the difference between that current and the feedback DAC's, and a clocked comparator quantizes resonator node 2 once per clock. The one-bit stream returns through a half-clock-delayed NRZ current DAC into both resonator nodes, so the noise transfer function has its zero pair at fs/4. The resonator's capacitor and Q codes are trimmed so that the notch sits on 2 MHz.
 
-Every block is transistors and the loop converts at every locked corner on the schematic. The calibration logic, the behavioural model and the layout are not built yet (see [Open items](#open-items)).
+Every block is transistors and the loop converts at every locked corner. The resonator is drawn (layout/pukres_resonator.tcl), and the modulator's benches simulate its extraction; the capacitor bank's layout, the calibration logic and the behavioural model are not in yet (see [Open items](#open-items)).
 
 ```
             +------+  i1  +-------------------- resonator ---------------------+
@@ -17,7 +17,7 @@ Every block is transistors and the loop converts at every locked corner on the s
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads: no block is drawn or extracted yet, although several rows ask for the extracted core. The row figures come from `signoff sim signoff/pukres.toml BENCH --corner tt,ss_cold,ff_hot` runs of this version's cells (tone, noise, tuning, qtune with its 3 samples, cmfb), and from `signoff sim signoff/pukres.toml gmin --corner tt,ss_cold,ff_hot --samples 12` for the project's own full-scale row. CI's `signoff run` runs the same benches; its last line is `SIGNOFF OPEN` because every row that is not met stands in the pending list.
+The figures below are from the schematic with estimated wire loads, before the resonator was drawn. The rows on this version, with the resonator extracted, are in signoff/pending where they miss (q_reach and q_step, from wiring capacitance across the Q bits), and the rest held in a `signoff run` of this version: tone -0.23, -0.51 and 0.11 dB, tune_step 4.42, 6.62 and 2.81 kHz, noise 36.2, 35.7 and 35.3 nV/rtHz at tt, ss_cold and ff_hot. The row figures come from `signoff sim signoff/pukres.toml BENCH --corner tt,ss_cold,ff_hot` runs of this version's cells (tone, noise, tuning, qtune with its 3 samples, cmfb), and from `signoff sim signoff/pukres.toml gmin --corner tt,ss_cold,ff_hot --samples 12` for the project's own full-scale row. CI's `signoff run` runs the same benches; its last line is `SIGNOFF OPEN` because every row that is not met stands in the pending list.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
