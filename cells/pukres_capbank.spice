@@ -30,9 +30,11 @@ xt1b vss n2p n2n cap_t1 pukres_capbank_cell k=32
 xt0a vss n2p n2n cap_t0 pukres_capbank_cell k=32
 xt0b vss n2p n2n cap_t0 pukres_capbank_cell k=32
 
-* binary bits, split over the two centre columns and switched below them
-xb5 vss n2p n2n cap_b5 pukres_capbank_cell k=32
-xb4 vss n2p n2n cap_b4 pukres_capbank_cell k=16
+* binary bits: b5 and b4 split over the two centre columns, each half with its own switches
+xb5a vss n2p n2n cap_b5 pukres_capbank_cell k=16
+xb5b vss n2p n2n cap_b5 pukres_capbank_cell k=16
+xb4a vss n2p n2n cap_b4 pukres_capbank_cell k=8
+xb4b vss n2p n2n cap_b4 pukres_capbank_cell k=8
 xb3 vss n2p n2n cap_b3 pukres_capbank_cell k=8
 xb2 vss n2p n2n cap_b2 pukres_capbank_cell k=4
 xb1 vss n2p n2n cap_b1 pukres_capbank_cell k=2

@@ -70,18 +70,16 @@ set plate_h 8.65
 set pitch_y 9.85
 set sub_pitch 11.31
 set column_pitch 22.62
-set track_pitch 1.4
+set track_pitch 1.9
 
 proc row_y {r} {global pitch_y; return [expr {$r * $pitch_y}]}
 proc column_x {c} {global sub_pitch column_pitch; return [expr {$sub_pitch + $c * $column_pitch}]}
 
-# The centre columns have a channel of bottom-plate tracks east of each sub-column.
-# Tracks that run the full height (b1 to b4) are kept apart by short ones (b0, b5),
-# because coupling between two bits' bottom plates makes one bit's off capacitance
-# depend on the other's state.
-set track_slot {b0 3 b1 5 b2 0 b3 2 b4 4 b5 1}
-set centre_x [list [column_x 7] [expr {[column_x 7] + $plate_w + 2.94 + 5 * $track_pitch}]]
-set axis [expr {[lindex $centre_x 1] + $plate_w + 2.3 + 5 * $track_pitch}]
+# The centre columns have a channel of bottom-plate tracks east of each sub-column,
+# the shortest track nearest the plates.
+set track_slot {b0 0 b1 1 b2 2 b3 2 b4 3 b5 4}
+set centre_x [list [column_x 7] [expr {[column_x 7] + $plate_w + 3.0 + 4 * $track_pitch}]]
+set axis [expr {[lindex $centre_x 1] + $plate_w + 2.5 + 4 * $track_pitch}]
 set array_top [expr {[row_y 32] + $plate_h}]
 
 proc track_x {which b} {
@@ -92,7 +90,7 @@ proc track_x {which b} {
 
 # Levels below the array
 set fan_top -11.2
-set switch_top -24.5
+set switch_top -28.0
 set switch_bottom [expr {$switch_top - 26.88}]
 set rail_top [expr {$switch_bottom - 1.6}]
 set rail_bottom [expr {$switch_bottom - 3.0}]
@@ -100,18 +98,23 @@ set bus_top [expr {$switch_bottom - 4.0}]
 set ring_bottom [expr {$switch_bottom - 19.0}]
 set ring_top 336.0
 
-proc fan_line {i} {global fan_top; return [expr {$fan_top - $i * 1.0}]}
+# The two fan lines of a bit are 0.8 um apart and the bits 2.8 um.
+proc fan_line {i} {global fan_top; return [expr {$fan_top - ($i / 2) * 2.8 - ($i % 2) * 0.8}]}
 proc bus_line {i} {global bus_top; return [expr {$bus_top - $i * 1.0}]}
 
 # Centre columns
-set centre_rows {b2 b3 b3 b4 b4 b4 b4 b5 b5 b5 b5 b5 b5 b5 b5 b5 b5 b5 b5 b5 b5 b5 b5 b4 b4 b4 b4 b3 b3 b2}
-set column7 [concat b1 $centre_rows dummy]
-set column8 [concat b0 $centre_rows b1]
+# The steps at the carries stay near one LSB only while each bit's capacitance with
+# its switch off keeps in proportion to its weight. Every wire on a bottom plate adds
+# to it, which weighs most on the small bits, so we put them at the foot of the
+# columns above their own switches and give up their common centroid in height.
+# b5 and b4 are split evenly between columns 7 and 8.
+set column7 [concat [lrepeat 8 b3] [lrepeat 8 b4] [lrepeat 16 b5]]
+set column8 [concat dummy b0 b1 b1 [lrepeat 4 b2] [lrepeat 8 b4] [lrepeat 16 b5]]
 
 # Units
 # Magic keeps no via4 over the MIM's own top contact, so the top plates of a sub-column
-# are joined on m4 across the row gaps and taken up to the m5 strip there. Every wire
-# meets a MIM cell's paint edge to edge and never covers its contacts.
+# are joined on m4 across the row gaps and taken up to the m5 strip there. No wire
+# covers a contact of a MIM cell.
 proc unit {x r kind} {
     global plate_w
     set ox [expr {$x + $plate_w / 2.0}]
@@ -175,8 +178,8 @@ proc centre_routes {which bits} {
             set b [string index $bit 1]
             set tx [track_x $which $b]
             set y [expr {[row_y $r] + 3.825}]
-            rect m3 [expr {$x + 10.02}] $y [expr {$tx + 0.7}] [expr {$y + 1.0}]
-            rect via3 [expr {$tx + 0.1}] [expr {$y + 0.2}] [expr {$tx + 0.5}] [expr {$y + 0.8}]
+            rect m3 [expr {$x + 10.02}] $y [expr {$tx + 0.5}] [expr {$y + 1.0}]
+            rect via3 [expr {$tx + 0.04}] [expr {$y + 0.2}] [expr {$tx + 0.36}] [expr {$y + 0.8}]
             dict set top $b [expr {$y + 1.0}]
         }
         set last $bit
@@ -184,8 +187,8 @@ proc centre_routes {which bits} {
     dict for {b y1} $top {
         set tx [track_x $which $b]
         set line [fan_line [expr {2 * $b + $which}]]
-        rect m4 $tx [expr {$line - 0.6}] [expr {$tx + 0.6}] $y1
-        rect via3 [expr {$tx + 0.1}] [expr {$line - 0.5}] [expr {$tx + 0.5}] [expr {$line - 0.1}]
+        rect m4 $tx [expr {$line - 0.4}] [expr {$tx + 0.4}] $y1
+        rect via3 [expr {$tx + 0.04}] [expr {$line - 0.36}] [expr {$tx + 0.36}] [expr {$line - 0.04}]
     }
 }
 
@@ -194,13 +197,14 @@ proc centre_routes {which bits} {
 # centres. The first plate joins the left pull-down's drain to one end of the series
 # switch, the second plate its other end to the right pull-down's drain. Each plate
 # carries an m2 strap, the gates are joined on m2 below, and the outer sources drop
-# to the vss rail.
+# to the vss rail. Groups hang from the top of the switch row, so that small ones
+# have short straps up to their plates.
 proc switch_group {x k bus} {
-    global switch_bottom rail_top
+    global switch_top rail_top stubs
     set ws [format %.2f [expr {0.84 * $k}]]
     set wp [format %.2f [expr {0.42 * $k}]]
-    set y $switch_bottom
     set h $ws
+    set y [expr {$switch_top - $h}]
     foreach dx {0 2 4} w [list $wp $ws $wp] {
         # with the top gate contact off, the kit's cell sits 0.155 um below the channel's centre
         place [nfet_name $w] [expr {$x + $dx}] [expr {$y + $w / 2.0 - 0.155}]
@@ -231,6 +235,7 @@ proc switch_group {x k bus} {
     }
 
     # gate down to its bus
+    lappend stubs($bus) [fx [expr {$x + 2.0}]]
     set line [bus_line $bus]
     rect m2 [expr {$x + 1.7}] [expr {$line - 0.6}] [expr {$x + 2.3}] [expr {$y - 0.4}]
     rect via2 [expr {$x + 1.8}] [expr {$line - 0.5}] [expr {$x + 2.2}] [expr {$line - 0.1}]
@@ -282,8 +287,8 @@ foreach flip {0 1} {
         set x [lindex $centre_x $which]
         sub_column $x $side $bits
         centre_routes $which $bits
-        if {[lindex $bits 31] eq "dummy"} {
-            rect m3 $x [expr {[row_y 31] + $plate_h}] [expr {$x + $plate_w}] [row_y 32]
+        if {[lindex $bits 0] eq "dummy"} {
+            rect m3 $x [expr {[row_y -1] + $plate_h}] [expr {$x + $plate_w}] [row_y 0]
         }
     }
 }
@@ -314,36 +319,37 @@ foreach flip {0 1} {
 set flip 0
 
 # Binary switches and fan lines
-# Each binary bit has one switch group under the centre. Its two fan lines join the
-# tracks of columns 7 and 8 to the group's straps.
-proc binary_x {b} {global axis; return [expr {$axis + 7.5 * ($b - 2.5) - 2.0}]}
+# Each centre column has its own group for each of its bits, between its two
+# channels, and b0's sits on the axis. A group's fan lines join its straps to the
+# bit's tracks. Groups are listed as bit, flip (column 8) and x.
+set x7 [column_x 7]
+set binary_groups [list \
+    b3 0 [expr {$x7 + 14.5}] b4 0 [expr {$x7 + 22.0}] b5 0 [expr {$x7 + 29.5}] \
+    b1 1 [expr {$x7 + 7.0}] b2 1 [expr {$x7 + 14.5}] b4 1 [expr {$x7 + 22.0}] \
+    b5 1 [expr {$x7 + 29.5}] b0 1 [expr {$axis - 2.0}]]
+set column_units {b0 1 b1 2 b2 4 b3 8 b4 8 b5 16}
 
-for {set b 0} {$b < 6} {incr b} {
-    set x [binary_x $b]
-    switch_group $x [expr {1 << $b}] [expr {12 - $b}]
+foreach {bit flip x} $binary_groups {
+    set b [string index $bit 1]
+    set k [dict get $column_units $bit]
+    switch_group $x $k [expr {12 - $b}]
     foreach which {0 1} {
         set line [fan_line [expr {2 * $b + $which}]]
         set a [expr {$x + 2 * $which}]
-        rect m2 [expr {$a + 0.3}] $switch_bottom [expr {$a + 1.7}] $line
-        rect via2 [expr {$a + 0.8}] [expr {$line - 0.5}] [expr {$a + 1.2}] [expr {$line - 0.1}]
+        rect m2 [expr {$a + 0.3}] [expr {$switch_top - 0.84 * $k}] [expr {$a + 1.7}] $line
+        rect via2 [expr {$a + 0.86}] [expr {$line - 0.34}] [expr {$a + 1.14}] [expr {$line - 0.06}]
         set tx [track_x $which $b]
-        set x0 [expr {min($tx, $a + 0.3)}]
-        set x1 [expr {max(2.0 * $axis - $tx, $a + 1.7)}]
-        rect m3 $x0 [expr {$line - 0.6}] $x1 $line
+        rect m3 [expr {min($tx, $a + 0.3)}] [expr {$line - 0.4}] [expr {max($tx + 0.4, $a + 1.7)}] $line
     }
 }
+set flip 0
 
 # Gate buses
 # Bus i carries the i-th gate port; a stub from its leftmost group runs down across
 # the ring to the south edge for the pin.
 for {set i 0} {$i < 13} {incr i} {
-    if {$i < 7} {
-        set x0 [expr {[column_x [expr {6 - $i}]] + 9.8 + 1.7}]
-        set x1 [expr {2.0 * $axis - $x0}]
-    } else {
-        set x0 [expr {[binary_x [expr {12 - $i}]] + 1.7}]
-        set x1 [expr {$x0 + 0.6}]
-    }
+    set x0 [expr {[tcl::mathfunc::min {*}$stubs($i)] - 0.3}]
+    set x1 [expr {[tcl::mathfunc::max {*}$stubs($i)] + 0.3}]
     set line [bus_line $i]
     rect m3 [expr {$x0 - 0.4}] [expr {$line - 0.6}] [expr {$x1 + 0.4}] $line
     rect m2 $x0 $ring_bottom [expr {$x0 + 0.6}] $line
