@@ -385,7 +385,7 @@ foreach {layer area} $contacts {
 }
 
 # Ports
-pin vss m1 $axis [expr {$ring_bottom + 1.0}]
+pin vss m1 1.0 [expr {$ring_bottom + 1.0}]
 pin n2p m5 [expr {$axis - 7.0}] 336.5
 pin n2n m4 [expr {$axis + 7.0}] 336.5
 set names {cap_t6 cap_t5 cap_t4 cap_t3 cap_t2 cap_t1 cap_t0 cap_b5 cap_b4 cap_b3 cap_b2 cap_b1 cap_b0}
