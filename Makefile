@@ -37,7 +37,7 @@ signoff: gds
 # signoff extracts every finger and unit as a device of its own; the modulator's benches
 # simulate the same extraction with parallel devices merged (tools/merge_parallel.py).
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN := pukres_resonator
+DRAWN := pukres_resonator pukres_capbank
 GDS := $(DRAWN:%=build/gds/%.gds)
 MERGED := $(DRAWN:%=build/merged/%.spice)
 

@@ -64,16 +64,18 @@ load pukres_capbank -silent
 # Array pitch
 # The MIM cell's origin is the centre of its 10.11 x 8.65 um bottom plate, with the
 # bottom-plate contact on its east side. The 1.2 um gaps keep each MIM 1.34 um from
-# any other bottom plate (capm.11).
+# any other bottom plate (capm.11). The gaps between columns are 2.8 um, which leaves
+# room for a shield on m3 1.25 um from either plate.
 set plate_w 10.11
 set plate_h 8.65
 set pitch_y 9.85
 set sub_pitch 11.31
-set column_pitch 22.62
+set column_gap 2.8
+set column_pitch [expr {$sub_pitch + $plate_w + $column_gap}]
 set track_pitch 1.9
 
 proc row_y {r} {global pitch_y; return [expr {$r * $pitch_y}]}
-proc column_x {c} {global sub_pitch column_pitch; return [expr {$sub_pitch + $c * $column_pitch}]}
+proc column_x {c} {global plate_w column_gap column_pitch; return [expr {$plate_w + $column_gap + $c * $column_pitch}]}
 
 # The centre columns have a channel of bottom-plate tracks east of each sub-column,
 # the shortest track nearest the plates.
@@ -295,6 +297,46 @@ foreach flip {0 1} {
 set flip 0
 set right [expr {2.0 * $axis}]
 
+# Shields
+# Each sub-column's bottom plates, with the m4 contact strip on their east edge, face the
+# next sub-column across the gap. Unshielded, a p bottom plate couples to n2n in an even
+# column and an n bottom plate to n2p in an odd one, and neighbouring units' bottom plates
+# couple on the p side after each odd unit, so odd units came out 0.76 LSB heavier than
+# even ones. A vss strip on m4 runs up every gap, and an m3 strip up the middle of every
+# gap between columns, where both plates belong to the same side.
+# The m3 strip is tied to that side's top plate below row 15 and to vss above it. All vss
+# would add so much to a unit's capacitance with its switch off that the carries into the
+# thermometer units fall well below one LSB, and all top plate would raise them above it.
+proc shields {plates} {
+    global plate_w array_top
+    set top_row [row_y 32]
+    set split [row_y 15]
+    set i 0
+    foreach a [lrange $plates 0 14] b [lrange $plates 1 15] {
+        set edge [expr {$a + $plate_w}]
+
+        # vss on m4 in every gap
+        set x0 [expr {$edge + 0.28}]
+        rect m4 $x0 5.625 [expr {$x0 + 0.3}] $array_top
+        rect via3 [expr {$x0 + 0.04}] [expr {$top_row + 2.0}] [expr {$x0 + 0.36}] [expr {$top_row + 6.0}]
+        rect m4 $x0 [expr {$top_row + 1.9}] [expr {$x0 + 0.4}] [expr {$top_row + 6.1}]
+
+        # m3 between columns, the lower part taken to the east neighbour's top bridge
+        if {$i % 2 == 0} {
+            set middle [expr {($edge + $b) / 2.0}]
+            # column 8 starts with a dummy, so the last gap uses the bridge above row 1
+            set stub_row [expr {$i == 14 ? 1 : 0}]
+            rect m3 [expr {$middle - 0.15}] -0.7 [expr {$middle + 0.15}] [expr {$split - 0.9}]
+            rect m3 [expr {$middle - 0.15}] [expr {$split - 0.5}] [expr {$middle + 0.15}] $top_row
+            set y [expr {[row_y $stub_row] + 8.655}]
+            rect m3 [expr {$middle - 0.2}] $y [expr {$middle + 0.2}] [expr {$y + 1.19}]
+            rect via3 [expr {$middle - 0.16}] [expr {$y + 0.1}] [expr {$middle + 0.16}] [expr {$y + 1.09}]
+            rect m4 [expr {$middle - 0.2}] $y [expr {$b + 3.0}] [expr {$y + 1.19}]
+        }
+        incr i
+    }
+}
+
 # Dummy ring
 # The dummy plates are joined on m3 through every gap of the ring, and the side
 # columns reach over the substrate ring and drop to it.
@@ -312,6 +354,7 @@ foreach flip {0 1} {
         rect m3 0 [expr {[row_y $r] + $plate_h}] $plate_w [row_y [expr {$r + 1}]]
     }
     rect m3 -2.8 $bottom_row 0 $array_top
+    shields $plates
     rect m2 -2.9 [expr {$bottom_row + 0.3}] -1.1 [expr {$array_top - 0.3}]
     rect via1 -2.8 [expr {$bottom_row + 0.5}] -2.3 [expr {$array_top - 0.5}]
     rect via2 -1.9 [expr {$bottom_row + 0.5}] -1.4 [expr {$array_top - 0.5}]

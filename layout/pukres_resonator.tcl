@@ -154,7 +154,8 @@ set r4    [res r4 0.35 4 1]
 # rows
 
 # A unit is {cell upnets downnets ?gap? ?flip?}; a single net stands for every pin on that
-# side, and the nets follow the cell's own pins even when it is flipped.
+# side, and the nets follow the cell's own pins even when it is flipped. Flip 1 mirrors the
+# cell left to right, v upside down, which takes its up pins to the tracks below.
 # Each row gets tracks on m2 above and below, reached by m1 stubs from the terminals, and a tap
 # strip beyond the tracks on each side.
 set pitch 0.5
@@ -188,12 +189,13 @@ proc row {kind ybot x0 units {tapevery 10.0} {order {{} {}}} {gap 0.6}} {
         if {$ugap eq ""} { set ugap $gap }
         if {$flip eq ""} { set flip 0 }
         lassign $bbox($cell) bx1 by1 bx2 by2
+        if {$flip eq "v"} { lassign [list [expr {-$by2}] [expr {-$by1}]] by1 by2 }
         if {$tapevery > 0 && $x + $bx2 - $bx1 - $last > $tapevery} {
             lappend columns $x
             set x [expr {$x + 0.42 + $gap}]
             set last $x
         }
-        set ox [expr {$flip ? $x + $bx2 : $x - $bx1}]
+        set ox [expr {$flip eq "1" ? $x + $bx2 : $x - $bx1}]
         lappend placed [list $cell $ox $upnets $downnets $flip]
         set x [expr {$x + $bx2 - $bx1 + $ugap}]
         set ylo [expr {min($ylo, $by1)}]
@@ -212,14 +214,16 @@ proc row {kind ybot x0 units {tapevery 10.0} {order {{} {}}} {gap 0.6}} {
     }
     foreach p $placed {
         lassign $p cell ox upnets downnets flip
-        set sign [expr {$flip ? -1 : 1}]
+        set sign [expr {$flip eq "1" ? -1 : 1}]
+        set vsign [expr {$flip eq "v" ? -1 : 1}]
         lassign $pins($cell) up down
         foreach side {up down} list [list $up $down] given [list $upnets $downnets] {
+            if {$flip eq "v"} { set side [expr {$side eq "up" ? "down" : "up"}] }
             set i 0
             foreach pin $list {
                 set net [lindex $given [expr {[llength $given] == 1 ? 0 : $i}]]
                 if {$net eq ""} { error "$cell: no net for $side pin $i" }
-                lappend pinlist [list $side $net [expr {$ox + $sign * [lindex $pin 0]}] [lindex $pin 1] [lindex $pin 2]]
+                lappend pinlist [list $side $net [expr {$ox + $sign * [lindex $pin 0]}] [expr {$vsign * [lindex $pin 1]}] [lindex $pin 2]]
                 if {[lsearch $nets($side) $net] < 0} { lappend nets($side) $net }
                 incr i
             }
@@ -235,7 +239,7 @@ proc row {kind ybot x0 units {tapevery 10.0} {order {{} {}}} {gap 0.6}} {
     foreach p $placed {
         lassign $p cell ox upnets downnets flip
         box [q $ox]um [q $yc]um [q $ox]um [q $yc]um
-        getcell $cell {*}[expr {$flip ? "h" : ""}] child 0 0 parent [q $ox]um [q $yc]um
+        getcell $cell {*}[dict get {0 {} 1 h v v} $flip] child 0 0 parent [q $ox]um [q $yc]um
     }
 
     # track positions
@@ -345,19 +349,16 @@ set units [list $dgm {*}[abbarow p n 10 gm1] $dgm tap]
 lappend units [list $rdeg t1 s1p 1.0] [list $rdeg t1 s1n 1.0] tap [list $rdeg t2 s2p 1.0] [list $rdeg t2 s2n 1.0] tap
 lappend units $dgm {*}[abbarow p n 10 gm2] $dgm tap
 
-# then the Q pair, Q switches, CMFB pairs and nbias mirrors
+# then the Q pair, CMFB pairs and nbias mirrors
 set dq [list $qp vss vss]
 lappend units $dq [list $qp n1n {n1p sqp}] [list $qp n1p {n1n sqn}] [list $qp n1p {n1n sqn}] [list $qp n1n {n1p sqp}] $dq
-lappend units [list $sw1 vss vss 1.0] [list $sw2 q4 {q4a q4b}]
-foreach b {3 2 1 0} { lappend units [list $sw1 q$b [list q${b}a q${b}b]] }
-lappend units [list $sw1 vss vss]
 lappend units [list $n4 vss vss 1.0] [list $n4 nbias {pload vss}] [list $n4 nbias {e1 vss}] [list $n4 nbias {e2 vss}] [list $n4 vss vss]
 lappend units [list $en vss vss 1.0]
 foreach k {1 2} {
     lappend units [list $en cm$k [list e${k}s e${k}s_source]] [list $en vref [list cmctl$k e${k}r_source]]
 }
 lappend units [list $en vss vss]
-lassign [row n $y $x0 $units 10.0 {{n1p vss n1n t1 n2p t2 n2n nbias} {s1p n2n n2p s1n s2p n1p n1n s2n}}] y
+lassign [row n $y $x0 $units 10.0 {{n1p vss n1n t1 n2p t2 n2n nbias} {s1p n2n n2p s1n s2p n1p n1n s2n sqp vss sqn}}] y
 
 # tails: two mirrored halves of t1 and t2 drains, so the whole array is common centroid
 proc tailcols {pattern} {
@@ -369,10 +370,14 @@ set dt [list $tdum vss vss]
 set dt8 [list $tdum8 vss vss]
 set units [list $dt [list $tail tailbias [tailcols [abba t1 t2 7]]] [list $tail tailbias [tailcols [abba t2 t1 7]]] $dt]
 lappend units $dt8 [list $tq tailbias {vss sqp vss sqn vss}] [list $tb taildiode {vss taildiode vss}] $dt8
-lassign [row n $y $x0 $units] y
+lassign [row n $y $x0 $units 10.0 {{} {vss t1 t2 sqp taildiode sqn}}] y
 
 # Q resistors, binary weighted from one segment between end dummies, then the CMFB sense,
-# tail filter, reference and small degeneration resistors
+# tail filter, reference and small degeneration resistors.
+# Each bit's switch sits between its halves and meets their near ends on short tracks nearest
+# the devices, flipped where the chain ends at the top. With the switches in the first row, the
+# halves ran side by side on spines and tracks, and 40 fF across an open switch is 2 MOhm at
+# 2 MHz, which took more than half of bit 0's step.
 proc rpair {cell a b} {
     global pins
     lassign $pins($cell) up down
@@ -380,9 +385,10 @@ proc rpair {cell a b} {
     return [list $cell [list $a $b] {} 1.0]
 }
 set units [list [list $rqd vss vss 1.0] [rpair $rq sqp sqn]]
-foreach b {4 3 2 1 0} {
+lappend units [rpair $rq4 sqp q4a] [list $sw2 q4 {q4a q4b}] tap [rpair $rq4 sqn q4b]
+foreach b {3 2 1 0} {
     set cell [set rq$b]
-    lappend units [rpair $cell sqp q${b}a] [rpair $cell q${b}b sqn]
+    lappend units [rpair $cell sqp q${b}a] [list $sw1 q$b [list q${b}a q${b}b] "" v] tap [rpair $cell q${b}b sqn]
 }
 lappend units [list $rqd vss vss 2.0]
 foreach k {1 2} {
@@ -399,7 +405,10 @@ foreach k {1 2} {
 proc rl {node who} { global rl1; list $rl1 vdd l$node$who 0.6 }
 set drl [list $rl1 vss vss 0.6]
 lappend units $drl {*}[lmap who [abba p n 12] {rl 1 $who}] {*}[lmap who [abba p n 11] {rl 2 $who}] [list $rl1 vdd lb 0.6] $drl
-lassign [row n $y $x0 $units 0 {{vss n1p cm1 n1n vdd n2p cm2 n2n taildiode} {}}] y
+
+# sqp and sqn apart, with a quiet track between them on every row
+set above {q4 q3a q3b q2a q2b q1a q1b q0a q0b vss n1p cm1 n1n vdd n2p cm2 n2n taildiode sqp tailbias sqn}
+lassign [row n $y $x0 $units 0 [list $above {q4a q4b q3 q2 q1 q0 vss}]] y
 set y [expr {$y + 2.0}]
 
 # PMOS row: bias mirrors, CMFB diodes and injectors, then the loads
@@ -531,10 +540,10 @@ set xright [expr {$xlast + 13.0}]
 
 # spines
 
-# The resonator nodes go first, each between two quiet spines, so that no node couples to
-# another along the channel.
+# The resonator nodes and the Q-pair sources go first, each between two quiet spines, so that
+# no node couples to another along the channel.
 set count [dict create]
-foreach net {vss n1p vdd n1n tailbias n2p pload n2n nbias} { dict set count $net 9 }
+foreach net {vss n1p vdd n1n tailbias n2p pload n2n nbias sqp taildiode sqn} { dict set count $net 9 }
 foreach t $tracks {
     set net [lindex $t 0]
     dict incr count $net
