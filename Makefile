@@ -10,7 +10,7 @@ TONE_SETTLE ?= 128
 TONE_WINDOW ?= 512
 TONE_PLOT ?= doc/plots/tone_$(CORNER).png
 
-.PHONY: all tone test pytest signoff pending gds layout_plots bank resonator_q tuning qtune noise cmfb comparator dac resonator idle op sndr corners crossings comparator_offset clean
+.PHONY: all tone test pytest signoff pending gds layout_plots bank resonator_q tuning qtune noise cmfb comparator dac resonator idle op sndr startup corners crossings comparator_offset clean
 
 all: tone
 
@@ -28,10 +28,12 @@ test: pytest pending gds signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# the modulator, then each drawn block alone
+# the modulator and each drawn block alone, side by side, each run's output kept together
 signoff: gds
-	signoff run $(CONFIG)
-	for cell in $(DRAWN); do signoff run signoff/$$cell.toml || exit 1; done
+	$(MAKE) --no-print-directory -j 3 --output-sync=target signoff-pukres $(DRAWN:%=signoff-%)
+
+signoff-%:
+	signoff run signoff/$*.toml
 
 # drawn blocks: each GDS from its Magic script, and the modulator's netlist of it
 # signoff extracts every finger and unit as a device of its own; the modulator's benches
@@ -80,6 +82,11 @@ resonator_q: gds
 # in-band SNDR of the transistor loop, about an hour a corner, outside CI
 sndr: gds
 	signoff sim records/pukres_records.toml sndr --corner $(CORNER)
+
+# the core from power-up and from the resonator's latched state, about 20 min a run, outside CI
+startup: gds
+	signoff sim records/pukres_records.toml startup --corner tt,ss_cold,ff_hot -j 3
+	signoff sim records/pukres_records.toml startup_latch --corner tt,ss_cold,ff_hot -j 3
 
 # comparator offset and hysteresis referred to node 2, with mismatch samples, outside CI
 comparator_offset: gds

@@ -129,7 +129,11 @@ covering run has not been made yet says so.
      - Crossings record (``make crossings``, doc/crossings.md): code 0 at 2.164 MHz and
        the largest in-band step 7.85 and 7.77 kHz with res and cap high at 85 C (ff and ss),
        code 511 at 1.837 MHz with res and cap low at -40 C (both skews, from the
-       tuning_ends deck, because the full sweep ran past 30 minutes there).
+       tuning_ends deck, because the full sweep ran past 30 minutes there). Run again with
+       both blocks extracted, code 0 falls to 2.009 and 2.013 MHz at the slow extreme, and
+       at ff, -40 C the AC operating point lands in the resonator's common-mode latch; both
+       stand in signoff/pending. At the locked corners the extracted core holds the rows
+       (tune_top 2.210 MHz and tune_step 7.59 kHz at ss_cold).
    * - R13
      - At codes far from 2 MHz and Q code 0 the loop locks into short periodic patterns
        with no fs/4 content, and the lock carries over from code to code.
@@ -154,7 +158,9 @@ covering run has not been made yet says so.
      - ``qtune`` at tt: the fitted zero-damping code is 16.3, 15.4 and 15.0 at 1.7, 1.8 and
        1.9 V, and 14.6, 15.4 and 16.5 at -3, 27 and 57 C, so the code picked at 1.8 V and
        27 C (14) stays damped. At the crossings the zero lies between code 9.9 and 29.4, and
-       q_step reaches 0.0048 with res and cap low at -40 C. The recalibration rule belongs to
+       q_step reaches 0.0048 with res and cap low at -40 C. On the extracted resonator,
+       q_step is at most 0.0038 over 3 samples at the locked corners, after the Q switches
+       were placed between their resistor halves (doc/notes/resonator-q-code-coupling.md). The recalibration rule belongs to
        the calibration logic, not built.
    * - R16
      - The DAC drive over Gm_in spread by 4.9 % (sigma) over mismatch.
@@ -177,7 +183,8 @@ covering run has not been made yet says so.
      - noise cannot be met by trimming overhead alone
      - Third attempt: a midpoint tail in gmin, degenerated DAC tails and iref, degenerated
        CMFB injectors, filtered bias nets. The floor is in doc/notes/noise-third-attempt.md.
-     - Row noise: 35.6, 35.0 and 34.8 nV/rtHz, missed and pending. The noise bench prints
+     - Row noise: 35.6, 35.0 and 34.8 nV/rtHz on the schematic and 36.2, 35.7 and 35.3
+       with the resonator and bank extracted, missed and pending. The noise bench prints
        each block's share (noise.gmin_nv and so on) and every device's in its run folder.
    * - R19
      - gm1 and gm2 compress within the loop's own swing (10 % point 347 mV against a

@@ -2,7 +2,7 @@
 
 pukres is a continuous-time bandpass sigma-delta modulator on SKY130 for the sensor platform's inductive and capacitive position sensors. It digitizes a 2 MHz carrier over 20 kHz with an 8 MHz clock (fs/4), from 1.62 to 1.98 V and -40 to 85 C. A differential transconductor turns the sensor voltage into current, a gm-C resonator at fs/4 integrates the difference between that current and the feedback DAC's, and a clocked comparator quantizes resonator node 2 once per clock. The one-bit stream returns through a half-clock-delayed NRZ current DAC into both resonator nodes, so the noise transfer function has its zero pair at fs/4. The resonator's capacitor and Q codes are trimmed so that the notch sits on 2 MHz.
 
-Every block is transistors and the loop converts at every locked corner. The resonator is drawn (layout/pukres_resonator.tcl), and the modulator's benches simulate its extraction; the capacitor bank's layout, the calibration logic and the behavioural model are not in yet (see [Open items](#open-items)).
+Every block is transistors and the loop converts at every locked corner. The resonator and the capacitor bank are drawn by Magic scripts (layout/), and every bench of the modulator simulates their extraction. The calibration logic and the behavioural model are not built yet (see [Open items](#open-items)).
 
 ```
             +------+  i1  +-------------------- resonator ---------------------+
@@ -17,33 +17,36 @@ Every block is transistors and the loop converts at every locked corner. The res
 
 ## Results
 
-The figures below are from the schematic with estimated wire loads, before the resonator was drawn. The rows on this version, with the resonator extracted, are in signoff/pending where they miss (q_reach and q_step, from wiring capacitance across the Q bits), and the rest held in a `signoff run` of this version: tone -0.23, -0.51 and 0.11 dB, tune_step 4.42, 6.62 and 2.81 kHz, noise 36.2, 35.7 and 35.3 nV/rtHz at tt, ss_cold and ff_hot. The row figures come from `signoff sim signoff/pukres.toml BENCH --corner tt,ss_cold,ff_hot` runs of this version's cells (tone, noise, tuning, qtune with its 3 samples, cmfb), and from `signoff sim signoff/pukres.toml gmin --corner tt,ss_cold,ff_hot --samples 12` for the project's own full-scale row. CI's `signoff run` runs the same benches; its last line is `SIGNOFF OPEN` because every row that is not met stands in the pending list.
+The figures of this version come from `signoff run signoff/pukres.toml` with the resonator and the bank extracted (Magic, capacitance only, parallel fingers merged as described under [Layout](#layout)) and the other blocks on their schematics with estimated wire loads. The schematic column is CI's run of the previous version (commit 56f8e7f), where every block was a schematic. CI's `signoff run` runs the same benches; its last line is `SIGNOFF OPEN` because every row that is not met stands in the pending list.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| tone_tt: -6.02 dBFS 2.000 MHz tone, error (dB) | within ±1 | -0.03 | | | met, schematic |
-| tone: the same at every corner (dB) | within ±1 | -0.03 | -0.30 | 0.21 | met, schematic |
-| supply_current (mA) | at most 0.9 at tt | 0.862 | | | met, schematic |
-| tune_top: centre at code 0 (MHz) | at least 2.15 | 2.871 | 2.376 | 3.560 | met, schematic |
-| tune_bottom: centre at code 511 (MHz) | at most 1.85 | 1.329 | 1.087 | 1.671 | met, schematic |
-| tune_step: largest step within 1.85 to 2.15 MHz (kHz) | at most 8 | 4.29 | 6.48 | 2.70 | met, schematic |
-| q_reach: highest damped Q | at least 200 | 1742 | 655 | 382 | met, schematic |
-| q_step: largest 1/Q step, worst of 3 mismatch samples | at most 0.005 | 0.00343 | 0.00288 | 0.00420 | met, schematic |
-| cmfb_margin: worse CMFB phase margin (deg) | at least 45 | 95.6 | 94.0 | 96.1 | met, schematic |
-| noise: input-referred at 2 MHz (nV/rtHz, from .noise) | at most 30 | 35.6 | 35.0 | 34.8 | missed after three attempts, pending |
-| dac_full_scale_spread (the project's own): sigma/mean of the DAC drive over 0.96·Gm_in·V_FS, 12 samples | at most 0.01 | 0.0056 | 0.0061 | 0.0053 | met, schematic |
-| agreement, sndr, cal_time, cal_loss | | | | | pending: no model yet |
-| logic_bench, logic_reset, flow rows | | | | | pending: no calibration logic yet |
+| Row | Limit | tt | ss_cold | ff_hot | Schematic (tt, ss_cold, ff_hot) | Status |
+|---|---|---|---|---|---|---|
+| tone_tt: -6.02 dBFS 2.000 MHz tone, error (dB) | within ±1 | -0.12 | | | -0.03 | met, extracted |
+| tone: the same at every corner (dB) | within ±1 | -0.12 | -0.44 | 0.11 | -0.03, -0.30, 0.21 | met, extracted |
+| supply_current (mA) | at most 0.9 at tt | 0.867 | | | 0.862 | met, extracted |
+| tune_top: centre at code 0 (MHz) | at least 2.15 | 2.648 | 2.210 | 3.251 | 2.871, 2.376, 3.560 | met, extracted |
+| tune_bottom: centre at code 511 (MHz) | at most 1.85 | 1.261 | 1.037 | 1.572 | 1.329, 1.087, 1.671 | met, extracted |
+| tune_step: largest step within 1.85 to 2.15 MHz (kHz) | at most 8 | 5.48 | 7.59 | 3.51 | 4.29, 6.48, 2.70 | met, extracted |
+| q_reach: highest damped Q | at least 200 | 910 | 858 | 945 | 1742, 655, 382 | met, extracted |
+| q_step: largest 1/Q step, worst of 3 mismatch samples | at most 0.005 | 0.00314 | 0.00266 | 0.00382 | 0.00343, 0.00288, 0.00420 | met, extracted |
+| cmfb_margin: worse CMFB phase margin (deg) | at least 45 | 81.1 | 77.8 | 81.3 | 95.6, 94.0, 96.1 | met, extracted |
+| noise: input-referred at 2 MHz (nV/rtHz, from .noise) | at most 30 | 36.2 | 35.7 | 35.3 | 35.6, 35.0, 34.8 | missed after three attempts, pending |
+| dac_full_scale (the project's own): DAC drive over 0.96·Gm_in·V_FS | 0.95 to 1.05 | 1.000 | 0.981 | 1.014 | 1.000, 0.981, 1.014 | met (blocks on schematic) |
+| dac_full_scale_spread (the project's own): its sigma/mean over 12 samples at tt | at most 0.01 | 0.0056 | | | 0.0056 | met (blocks on schematic) |
+| agreement, sndr, cal_time, cal_loss | | | | | | pending: no model yet |
+| logic_bench, logic_reset, flow rows | | | | | | pending: no calibration logic yet |
 
-The tone bench picks its own codes at each corner by a trim search over AC runs: the capacitor code nearest 2 MHz and the first damped Q code at least 0.0015 in 1/Q from the fitted zero (148 and 14 at tt, 56 and 21 at ss_cold, 313 and 11 at ff_hot). The supply current is 0.758 mA at ss_cold and 0.988 mA at ff_hot, where the row does not apply. The noise figure is an estimate from .noise with the loop open and the DAC static, since ngspice has no periodic noise analysis (doc/notes/noise-third-attempt.md says what it leaves out). The spectrum `doc/plots/tone_tt.png` is that tt tone run's bit stream, drawn by `tools/spectrum.py` as `make tone` does.
+The extraction costs the tuning range about 8 % at the top, because the bank's top-plate wiring adds 1.5 pF to node 2 at code 0 and the resonator's about 0.45 pF to each node, and the larger bank unit (5 % more capacitance a unit, as Magic counts the MIM's own overlap) widens the steps. The Q steps needed the Q array to be redrawn (doc/notes/resonator-q-code-coupling.md), and the bank's thermometer units to be shielded (doc/notes/capbank-unit-alternation.md). The CMFB margin falls by about 15 degrees with the wiring capacitance and stays well clear of its row.
+
+The tone bench picks its own codes at each corner by a trim search over AC runs: the capacitor code nearest 2 MHz and the first damped Q code at least 0.0015 in 1/Q from the fitted zero (113 and 16 at tt, 32 and 23 at ss_cold, 256 and 12 at ff_hot). The supply current is 0.765 mA at ss_cold and 0.990 mA at ff_hot, where the row does not apply. The noise figure is an estimate from .noise with the loop open and the DAC static, since ngspice has no periodic noise analysis (doc/notes/noise-third-attempt.md says what it leaves out). The spectrum `doc/plots/tone_tt.png` is the bit stream of `make tone`'s own run at tt on this version, drawn by `tools/spectrum.py`.
 
 ![Bit-stream spectrum of the tone run at tt](doc/plots/tone_tt.png)
 
-The noise row is missed by about 19 % after three recorded attempts. The third attempt took it from 43.6 to 35.6 nV/rtHz at tt with a midpoint tail in gmin, degenerated DAC tails and quieter resonator injectors and bias filters. What is left is mostly the resonator's degeneration resistors and loads, which alone come to 31 nV/rtHz with gmin's own resistor, pair and loads, so the row is out of reach of this architecture within the supply-current row and 1.62 V (doc/notes/noise-third-attempt.md).
+The noise row is missed by about 21 % after three recorded attempts. The third attempt took it from 43.6 to 35.6 nV/rtHz at tt on the schematic, and the extraction adds 0.6 (36.2) with a midpoint tail in gmin, degenerated DAC tails and quieter resonator injectors and bias filters. What is left is mostly the resonator's degeneration resistors and loads, which alone come to 31 nV/rtHz with gmin's own resistor, pair and loads, so the row is out of reach of this architecture within the supply-current row and 1.62 V (doc/notes/noise-third-attempt.md).
 
 ### Block benches
 
-Each figure comes from `signoff sim signoff/pukres.toml BENCH --corner CORNER` on the schematic with estimated wire loads (no layout, no extraction, no mismatch).
+Each figure comes from `signoff sim signoff/pukres.toml BENCH --corner CORNER` with no mismatch. The comparator, DAC and gmin figures were run on the previous version, whose cells these are. The resonator bench runs on the resonator's schematic (`make resonator` adds `--schematic`), because it probes devices by their schematic names. The bank and resonator_q benches belong to the drawn blocks' own configurations and run on their extraction (`make bank`, `make resonator_q`), and the tone row's node peaks come from this version's signoff run.
 
 | Bench | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -64,7 +67,13 @@ Each figure comes from `signoff sim signoff/pukres.toml BENCH --corner CORNER` o
 | resonator | node-1 conductance at Q code 31 (uS) | -19.6 | -18.6 | -20.8 |
 | resonator | node 1 / node 2 common mode (V) | 1.012 / 0.976 | 0.999 / 0.980 | 1.027 / 0.971 |
 | resonator | the resonator's own supply current (uA) | 592 | 514 | 683 |
-| tone | node-1 / node-2 peak at -6 dBFS (mV differential) | 355 / 366 | 308 / 366 | 448 / 373 |
+| tone | node-1 / node-2 peak at -6 dBFS (mV differential) | 343 / 369 | 303 / 374 | 432 / 376 |
+| bank | differential capacitance at code 0 / code 511 (pF) | 1.83 / 38.50 | 1.86 / 43.56 | 1.80 / 33.81 |
+| bank | mean step (fF differential) | 71.8 | 81.6 | 62.6 |
+| bank | largest step off the mean step (LSB, row bank_dnl) | 0.18 | 0.16 | 0.21 |
+| resonator_q | centre of the resonator alone, node 2 loaded with 10.9 pF (MHz) | 1.979 | 1.660 | 2.405 |
+| resonator_q | C1 as seen at the centre, with wiring (pF) | 20.79 | 23.22 | 18.47 |
+| resonator_q | zero-damping Q code of the resonator alone (row q_zero_code) | 10.6 | 13.0 | 9.9 |
 
 gm1 and gm2 stay within 10 % of their small-signal Gm only to 0.34 to 0.36 V, against the 0.65 V that 1.5 times the loop's peak swing asks (design review R19). A degenerated pair on a tail is class A, and within the supply-current row its 10 % point comes at about two thirds of its tail current. A complementary stage that reuses the current does not fit 1.62 V (doc/notes/resonator-linear-range.md). This stays open in signoff/pending.
 
@@ -96,6 +105,18 @@ These runs are records outside CI, each with fixed seeds, on the schematic.
 
 At -40 C with res and cap low the full 512-code tuning sweep did not finish within signoff's 30 minutes, because every code needs gmin stepping to its operating point there, so both ends come from the tuning_ends deck (codes 0, 1, 2, 190 to 193, 200, 201, 510 and 511). The comparator, DAC, gmin, resonator, CMFB and tuning runs there were made before the Q units were made 1.35 times stronger, which touches only the resonator bench's Q-code-31 figures among them. Two design failures came out of the crossings and were mended before this version: the tuning range at the RC extremes (doc/notes/tuning-rc-extremes.md) and the Q range at the slowest RC (doc/notes/q-range-rc-extremes.md).
 
+The crossings above ran on the schematic. With both blocks drawn, the tuning_ends deck was run again at the four RC crossings (`signoff sim records/crossings.toml tuning_ends --corner ff_slowrc_hot,ss_slowrc_hot,ss_fastrc_cold,ff_fastrc_cold`). Two cases fail there and stand in signoff/pending:
+
+| Crossing | Code 0 (MHz) | Code 511 (MHz) | Largest step near code 0 (kHz) |
+|---|---|---|---|
+| ff, 1.98 V, 85 C, res and cap high | 2.009 | 0.940 | 6.67 |
+| ss, 1.62 V, 85 C, res and cap high | 2.013 | 0.946 | 6.61 |
+| ss, 1.62 V, -40 C, res and cap low | 3.568 | 1.731 | 10.67 |
+| ff, 1.98 V, -40 C, res and cap low | 3.579 | 2.249, not a resonance of the working core | 10.83 |
+
+- The top of the range at the slow RC extreme is 2.01 MHz against 2.15 (crossing_tune_top_slowrc), because the extraction adds 1.5 pF of bank wiring at code 0. Less fixed C2 would restore it, but would also push tune_step at ss_cold (7.59 kHz) over its 8 kHz, so the bank's wiring has to shrink first.
+- At ff, 1.98 V and -40 C with res and cap low, the AC operating point lands in the resonator's common-mode latch from code 190 on (crossing_latch_ff_fastrc_cold): node 1 at 1.85 to 1.91 V, node 2 at 0.24 to 0.26 V, gm2's tail at 0 V. Whether the core keeps that state in time has not been run (doc/notes/power-up-latch.md).
+
 ### Transistor SNDR
 
 `make sndr` (records/pukres_records.toml, tools/sndr_bench.py) runs the transistor loop at tt with -6 dBFS at 2.004 MHz for 4,096 clocks after 2,048, at the codes of the trim search, and sums the in-band residual after fitting and removing the tone. The specification judges SNDR on the model, so this is a check that the transistors do not fall short unseen. They do: both runs are below the row's 54 dB, and this version reads 3.6 dB lower than the first cut. One tone over 4,096 clocks scatters by about a dB, and the runs differ in their Q code and node swing (363 against 342 mV on node 2), close to where gm1 and gm2 compress (350 mV), so we take the transconductors' compression (R19) as the likely cause. It has not been isolated, and the gap stands in signoff/pending as transistor_sndr.
@@ -108,11 +129,29 @@ At -40 C with res and cap low the full 512-code tuning sweep did not finish with
 ### Runs that cover design-review findings
 
 - Idle runs (`signoff sim signoff/pukres.toml idle --corner tt,ss_cold,ff_hot`, input at rest, Q code 0, the capacitor code nearest 2 MHz): over 256 clocks after 128 of settling the bit stream toggles 46, 42 and 46 times with the dither on and 47, 62 and 26 times with it off at tt, ss_cold and ff_hot, and the fs/4 amplitude of the Hann-windowed stream is 0.0031, 0.0031 and 0.0024 of full scale with the dither on. The stream neither sticks (R1) nor locks into alternating bits (case C1) at these corners.
+- Start-up (`make startup`, records/pukres_records.toml, about 20 minutes a run): from a supply ramped from 0 V with every node at zero, the core reaches its operating point at tt, ss_cold and ff_hot, with node-1 and node-2 common modes of 1.034 / 0.996, 1.096 / 1.034 and 1.039 / 0.984 V after 100 us and the bit stream toggling. On the way it passes through the resonator's common-mode latch for about 30 us while the bias filters settle, and started in that latch with the supply up it returns within 8.2 us at tt and 9.7 us at ss_cold. These runs were made on the drawn resonator before its Q switches moved, with the bank still on its schematic, and with nominal samples only (doc/notes/power-up-latch.md). Mismatch samples are pending (startup_mismatch).
 - Operating point at ss_cold (`make op`, 212 analog transistors of the core): 117 strong-inversion devices are saturated, the smallest margins being 110 mV (gm2's tail) and 113 mV (gmin's tail units), and 14 weak-inversion devices are saturated. The only devices in triode are two NMOS of the SR latch, which the AC operating point leaves balanced at mid-rail because the clock is held low there, and 79 switches and unused bits are off. `op_report.txt` in the run folder lists each device.
+
+## Layout
+
+The resonator and the capacitor bank are drawn by short Magic Tcl scripts, which place the kit's own devices through its draw procedures and paint every wire. `make gds` builds build/gds/CELL.gds from each script (the GDS is never committed), extracts it with `signoff extract` and writes build/merged/CELL.spice for the modulator's benches. Each block has a configuration of its own, of kind analog, which checks DRC (the kit's KLayout deck and Magic), LVS (Magic and netgen) and extraction, and holds one row on the block alone. Both end in `SIGNOFF PASS` on this version.
+
+| Block | Script | Area (um2) | Drawn devices | Matching | Own row |
+|---|---|---|---|---|---|
+| pukres_resonator | layout/pukres_resonator.tcl | 117,259 | 199 MOS (fingers and dummies), 202 res_high_po segments, 60 MIM | gm1 and gm2 pairs in ten 30 um fingers a side, ABBA with flipped neighbours and end dummies; tails as two 28-finger arrays, ABBA and mirrored; loads and their source resistors interleaved ABBA with end dummies; Q pair ABBA, each Q switch between its two resistor halves; C1 and C2 as unit arrays with a shared dummy ring | q_zero_code: 10.6, 13.0 and 9.9 at tt, ss_cold and ff_hot (4 to 24, 3 samples, worst 9.87) |
+| pukres_capbank | layout/pukres_capbank.tcl | 186,181 | 1,156 MIM (134 of them dummies), 66 MOS | one unit cell (p and n MIM of an LSB) arrayed 16 columns by 32 rows in a dummy ring; thermometer units in mirrored column pairs, b5 and b4 split over the two centre columns, b3 to b0 at the foot of the centre columns beside their switches; p and n sides alternating by column, with vss and top-plate shields in the gaps | bank_dnl: 0.18, 0.16 and 0.21 (at most 0.5, 3 samples, worst 0.20) |
+
+![Resonator layout](doc/plots/layout_pukres_resonator.png) ![Capacitor bank layout](doc/plots/layout_pukres_capbank.png)
+
+The pictures are drawn from the built GDS by `make layout_plots` (tools/layout_png.py, KLayout with the kit's layer colours).
+
+Magic's extraction, as signoff writes it, keeps every finger and unit as a device of its own, which made the tone transient three times longer. tools/merge_parallel.py merges the devices of one model and size on the same nets into one with m, drops shorted dummies and keeps every wiring capacitor, and signoff/pukres.toml simulates that netlist (doc/notes/extracted-run-time.md). A merged device takes one mismatch draw, as the schematic's m did. Magic counts the overlap of the MIM's top-plate metal over its bottom plate as wiring, about 6.6 fF on each 8.25 um bank unit and 42 fF on each 21.8 um C1 unit, so C1, C2 and the bank's step read about 5 % larger than the MIM model alone. The figures above include it.
+
+The planted layout fault (tests/faults/bank_unit_route.patch) moves one bit-1 unit of the bank onto bit 2's plates. The bank's configuration catches it through bank_dnl at 2.13 to 2.16 LSB. The modulator's planted circuit fault (tests/faults/bias_rref_bridge.patch) bridges two sections of R_ref, and the new row dac_full_scale catches it at 0.79 to 0.82.
 
 ## Running it
 
-pukres needs the SKY130 PDK under `$PDK_ROOT`, ngspice, GNU make, Python 3.11 with the packages in `requirements.txt`, and `signoff`, the project's sign-off tool, which must be on the PATH. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
+pukres needs the SKY130 PDK under `$PDK_ROOT`, ngspice, Magic, GNU make, Python 3.11 with the packages in `requirements.txt`, and `signoff`, the project's sign-off tool, which must be on the PATH. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 On a fresh machine, these two commands run the main job (the transistor tone run at tt, which prints the recovered amplitude and writes `doc/plots/tone_tt.png`) and pass the tests:
 
@@ -123,20 +162,21 @@ make test
 
 `make tone` ends with exit 0 and its plot whenever the transistor run has printed its figures, although `signoff sim` itself exits non-zero while the agreement row has no model to compare with. It fails when the run fails. A shortened run of the same target is one of the tests.
 
-`make test` is what CI runs (`.ci/run`): the pytest tests of the measurement code, the sizing loop and the main job, the pending list, and `signoff run signoff/pukres.toml` over every corner. One bench at one corner is `make BENCH CORNER=tt` or `signoff sim signoff/pukres.toml BENCH --corner tt`, for the benches tuning, qtune, noise, cmfb, tone, idle, gmin, comparator, dac, resonator and op. Records too long for CI are `make sndr` (about an hour), `make comparator_offset` and `make crossings` (about an hour on 8 cores), in configurations under records/ that include signoff/pukres.toml.
+`make test` is what CI runs (`.ci/run`): the pytest tests of the measurement code, the sizing loop and the main job, the pending list, the GDS and extraction of both drawn blocks (`make gds`), and then `signoff run` on signoff/pukres.toml, signoff/pukres_resonator.toml and signoff/pukres_capbank.toml side by side, over every corner. One bench at one corner is `make BENCH CORNER=tt` or `signoff sim signoff/pukres.toml BENCH --corner tt`, for the benches tuning, qtune, noise, cmfb, tone, idle, gmin, comparator, dac, resonator and op, and `make bank` and `make resonator_q` for the drawn blocks' own benches. Records too long for CI are `make sndr` (about an hour), `make startup`, `make comparator_offset` and `make crossings` (about an hour on 8 cores), in configurations under records/ that include signoff/pukres.toml.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block, and `pukres_core.spice`, the analog top |
+| `layout/` | the Magic Tcl scripts of the resonator and the capacitor bank |
 | `benches/` | ngspice decks and the two core fixtures (`core_ac.inc`, `core_tran.inc`) |
 | `pukres/` | measurement code (fs/4 demodulation, resonance fit, step and Q figures), ngspice runner, trim search |
-| `tools/` | command benches and post scripts that signoff runs, the crossings table |
+| `tools/` | command benches and post scripts that signoff runs, the crossings table, the merge of extracted fingers, the layout pictures |
 | `model/` | the sizing loop (`loop.py`), sampled exactly, used for clipping and SNDR budgets |
-| `records/` | configurations for the long records: transistor SNDR, comparator offset, crossings |
+| `records/` | configurations for the long records: transistor SNDR, start-up, comparator offset, crossings |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `signoff/` | `pukres.toml`, the locked limits, and `pending` |
+| `signoff/` | `pukres.toml`, the drawn blocks' own configurations, the locked limits, and `pending` |
 | `doc/` | block interfaces, design review, crossings record, design-failure notes, plots |
 
 ## Open items

@@ -4,7 +4,7 @@ The calibration logic trims the capacitor code and the Q code after reset so tha
 
 ## Sequence
 
-After reset the logic holds Q code 0, turns the dither on and measures each code over 128 settling clocks and eight 256-clock dumps. Each dump demodulates the bit stream at fs/4 into I and Q through a CIC3 window before squaring. It sweeps the 16 values of capacitor bits 8 to 5, then 32 fine codes around the coarse minimum, then the 32 Q codes, then the 32 fine codes again at the chosen Q. Fine and Q codes come from a parabola fit over the energies. The Q code is the first code on the damped side at least 0.0015 in 1/Q from the fitted zero, which is the rule the transistor tone bench already uses (`pukres.measure.pick_q_code`).
+Reset must be held until the analog core has settled, at least 100 us after the supply is up: at power-up the bias filters pass the resonator through a common-mode latch for about 30 us (doc/notes/power-up-latch.md). After reset the logic holds Q code 0, turns the dither on and measures each code over 128 settling clocks and eight 256-clock dumps. Each dump demodulates the bit stream at fs/4 into I and Q through a CIC3 window before squaring. It sweeps the 16 values of capacitor bits 8 to 5, then 32 fine codes around the coarse minimum, then the 32 Q codes, then the 32 fine codes again at the chosen Q. Fine and Q codes come from a parabola fit over the energies. The Q code is the first code on the damped side at least 0.0015 in 1/Q from the fitted zero, which is the rule the transistor tone bench already uses (`pukres.measure.pick_q_code`).
 
 ## Rules from the design review
 
