@@ -28,7 +28,7 @@ The figures of this version come from `signoff run signoff/pukres.toml` with the
 | tune_bottom: centre at code 511 (MHz) | at most 1.85 | 1.261 | 1.037 | 1.572 | 1.329, 1.087, 1.671 | met, extracted |
 | tune_step: largest step within 1.85 to 2.15 MHz (kHz) | at most 8 | 5.48 | 7.59 | 3.51 | 4.29, 6.48, 2.70 | met, extracted |
 | q_reach: highest damped Q | at least 200 | 910 | 858 | 945 | 1742, 655, 382 | met, extracted |
-| q_step: largest 1/Q step, worst of 3 mismatch samples | at most 0.005 | 0.00314 | 0.00266 | 0.00382 | 0.00343, 0.00288, 0.00420 | met, extracted |
+| q_step: largest 1/Q step, worst of 3 mismatch samples | at most 0.005 | 0.00316 | 0.00268 | 0.00382 | 0.00343, 0.00288, 0.00420 | met, extracted |
 | cmfb_margin: worse CMFB phase margin (deg) | at least 45 | 81.1 | 77.8 | 81.3 | 95.6, 94.0, 96.1 | met, extracted |
 | noise: input-referred at 2 MHz (nV/rtHz, from .noise) | at most 30 | 36.2 | 35.7 | 35.3 | 35.6, 35.0, 34.8 | missed after three attempts, pending |
 | dac_full_scale (the project's own): DAC drive over 0.96·Gm_in·V_FS | 0.95 to 1.05 | 1.000 | 0.981 | 1.014 | 1.000, 0.981, 1.014 | met (blocks on schematic) |
