@@ -42,7 +42,7 @@ The tone bench picks its own codes at each corner by a trim search over AC runs:
 
 ![Bit-stream spectrum of the tone run at tt](doc/plots/tone_tt.png)
 
-The noise row is missed by about 21 % after three recorded attempts. The third attempt took it from 43.6 to 35.6 nV/rtHz at tt on the schematic, and the extraction adds 0.6 (36.2) with a midpoint tail in gmin, degenerated DAC tails and quieter resonator injectors and bias filters. What is left is mostly the resonator's degeneration resistors and loads, which alone come to 31 nV/rtHz with gmin's own resistor, pair and loads, so the row is out of reach of this architecture within the supply-current row and 1.62 V (doc/notes/noise-third-attempt.md).
+The noise row is missed by about 21 % after three recorded attempts. The third attempt took it from 43.6 to 35.6 nV/rtHz at tt on the schematic with a midpoint tail in gmin, degenerated DAC tails and quieter resonator injectors and bias filters, and the extraction adds 0.6 (36.2). What is left is mostly the resonator's degeneration resistors and loads, which alone come to 31 nV/rtHz with gmin's own resistor, pair and loads, so the row is out of reach of this architecture within the supply-current row and 1.62 V (doc/notes/noise-third-attempt.md).
 
 ### Block benches
 
