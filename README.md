@@ -125,6 +125,7 @@ The crossings above ran on the schematic. With both blocks drawn, the tuning_end
 |---|---|---|
 | First cut (before the changes of this version) | 135, 21 | 50.8 |
 | This version before the Q units were made 1.35 times stronger (commit 712f970) | 148, 19 | 47.2 |
+| This version, resonator and bank extracted (run on commit 357db51) | 113, 16 | 46.1 |
 
 ### Runs that cover design-review findings
 
