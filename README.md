@@ -119,7 +119,7 @@ The crossings above ran on the schematic. With both blocks drawn, the tuning_end
 
 ### Transistor SNDR
 
-`make sndr` (records/pukres_records.toml, tools/sndr_bench.py) runs the transistor loop at tt with -6 dBFS at 2.004 MHz for 4,096 clocks after 2,048, at the codes of the trim search, and sums the in-band residual after fitting and removing the tone. The specification judges SNDR on the model, so this is a check that the transistors do not fall short unseen. They do: both runs are below the row's 54 dB, and this version reads 3.6 dB lower than the first cut. One tone over 4,096 clocks scatters by about a dB, and the runs differ in their Q code and node swing (363 against 342 mV on node 2), close to where gm1 and gm2 compress (350 mV), so we take the transconductors' compression (R19) as the likely cause. It has not been isolated, and the gap stands in signoff/pending as transistor_sndr.
+`make sndr` (records/pukres_records.toml, tools/sndr_bench.py) runs the transistor loop at tt with -6 dBFS at 2.004 MHz for 4,096 clocks after 2,048, at the codes of the trim search, and sums the in-band residual after fitting and removing the tone. The specification judges SNDR on the model, so this is a check that the transistors do not fall short unseen. They do: every run is below the row's 54 dB, and the extracted core reads 46.1 dB. One tone over 4,096 clocks scatters by about a dB, and the runs differ in their Q code and node swing (363 against 342 mV on node 2), close to where gm1 and gm2 compress (350 mV), so we take the transconductors' compression (R19) as the likely cause. It has not been isolated, and the gap stands in signoff/pending as transistor_sndr.
 
 | Version | Codes | In-band SNDR (dB) |
 |---|---|---|
