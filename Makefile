@@ -79,6 +79,13 @@ bank: gds
 resonator_q: gds
 	signoff sim signoff/pukres_resonator.toml resonator_q --corner $(CORNER)
 
+# the sizing loop's SNDR with the resonator's and the DAC's measured large-signal effects, at tt
+sndr_budget: gds
+	$(SIM) resonator --corner tt --schematic
+	$(SIM) dac --corner tt
+	$(PYTHON) tools/sndr_budget.py build/signoff/pukres.sim.resonator/spec/resonator/tt \
+	  build/signoff/pukres.sim.dac/spec/dac/tt
+
 # in-band SNDR of the transistor loop, about an hour a corner, outside CI
 sndr: gds
 	signoff sim records/pukres_records.toml sndr --corner $(CORNER)

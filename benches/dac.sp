@@ -127,6 +127,15 @@ if settle_rise gt settle_fall
   let settle_ns = settle_rise*1e9
 end
 
+* rise against fall: charge of the node-1 drive over one fall and one rise, from 1.375 us to
+* 1.875 us, less the settled levels, per transition and in units of i1 times one clock
+let id1 = (i(vn1p) - i(vn1n))/2
+meas tran q_pair integ id1 from=1.375u to=1.875u
+let id1_high = (i1p_high - i1n_high)/2
+let id1_low = (i1p_low - i1n_low)/2
+let dac_isi = (q_pair - 250n*(id1_high + id1_low))/(2*i1*125n)
+let dac_isi_ppm = dac_isi*1e6
+
 meas tran idd avg i(vdd) from=562.5n to=2.0625u
 meas tran idd_dac avg i(vdac) from=562.5n to=2.0625u
 
@@ -152,6 +161,7 @@ echo "error2_pct = $&error2_pct"
 echo "icm1_ua = $&icm1_ua"
 echo "icm2_ua = $&icm2_ua"
 echo "settle_ns = $&settle_ns"
+echo "dac_isi_ppm = $&dac_isi_ppm"
 echo "switch_ns = $&switch_ns"
 echo "idd_ua = $&idd_ua"
 echo "dac_idd_ua = $&dac_idd_ua"

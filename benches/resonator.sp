@@ -14,7 +14,7 @@ xgm2 vdd 0 gm2_1p gm2_1n gm2_2p gm2_2n 0 0 0 0 0 nbias_gm pbias_gm pukres_resona
 vgm2_1p gm2_1p 0 1.0
 vgm2_1n gm2_1n 0 1.0
 vgm2_cm gm2_cm 0 1.0
-vgm2_2p gm2_2p gm2_cm pwl(0 -0.5 100u 0.5)
+vgm2_2p gm2_2p gm2_cm pwl(0 -0.4 100u 0.4)
 egm2_2n gm2_2n gm2_cm gm2_2p gm2_cm -1
 
 * gm1: node 1 ramped, current into the held node 2. Q code 31, so the current into the node-1
@@ -23,7 +23,7 @@ xgm1 vdd 0 gm1_1p gm1_1n gm1_2p gm1_2n vdd vdd vdd vdd vdd nbias_gm pbias_gm puk
 vgm1_2p gm1_2p 0 1.0
 vgm1_2n gm1_2n 0 1.0
 vgm1_cm gm1_cm 0 1.0
-vgm1_1p gm1_1p gm1_cm pwl(0 -0.5 100u 0.5)
+vgm1_1p gm1_1p gm1_cm pwl(0 -0.4 100u 0.4)
 egm1_1n gm1_1n gm1_cm gm1_1p gm1_cm -1
 
 * supply current: nodes free, Q code 0, a supply of its own
@@ -106,7 +106,7 @@ print pair_vgs_v load_vsg_v
 let idd_ua = -i(vdd_free) * 1e6
 print idd_ua
 
-* gm2 transfer, node 2 from -0.5 V to 0.5 V differential
+* gm2 transfer, node 2 from -0.8 V to 0.8 V differential
 tran 0.2u 100u
 let vd = 2 * (v(gm2_2p) - v(gm2_cm))
 let iout = (i(vgm2_1n) - i(vgm2_1p)) / 2
@@ -122,6 +122,9 @@ if -vd_low lt vd_high
 end
 set gm2_us = "$&gm2_us"
 set gm2_lin_mv = "$&gm2_lin_mv"
+* large-signal transfers for the sizing loop's budget, written into the run folder
+set wr_singlescale
+wrdata gm2_transfer.txt vd iout
 
 * gm1 transfer from the same ramp on node 1, and node 1's own conductance at Q code 31
 let vd = 2 * (v(gm1_1p) - v(gm1_cm))
@@ -152,6 +155,9 @@ if -vq_low lt vq_high
 end
 set q31_g_us = "$&q31_g_us"
 set q31_lin_mv = "$&q31_lin_mv"
+let inode1 = -inode
+wrdata gm1_transfer.txt vd iout
+wrdata node1_transfer.txt vd inode1
 
 * swing check: least vds - vdsat over the third and fourth cycle, node pairs in quadrature
 save @m.xsw.xtbp.msky130_fd_pr__pfet_01v8[vds] @m.xsw.xtbp.msky130_fd_pr__pfet_01v8[vdsat]

@@ -6,9 +6,10 @@ The states are the differential node voltages v1 and v2 and the DC block's low-p
     C2 dv2/dt = i1(v1) + I2 d(t) - G2 v2
     dvb/dt    = wb (v2 - vb)
 The comparator sees v2 - vb on the rising edge, and d(t) takes that bit from T/2 to 3T/2
-after it. i1 and i2 are Gm1 v1 and Gm2 v2, or a transfer that compresses. The linear part
-is advanced exactly over each sub-step by its matrix exponential; the input, the DAC and
-the transconductors' departure from Gm v enter as currents held over the sub-step.
+after it. i1 and i2 are Gm1 v1 and Gm2 v2, a tanh that compresses, or a transfer measured on
+the transistors. The linear part is advanced exactly over each sub-step by its matrix
+exponential; the input, the DAC and the transconductors' departure from Gm v enter as
+currents held over the sub-step.
 """
 import argparse
 import math
@@ -21,7 +22,7 @@ from scipy.linalg import expm
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from pukres.measure import fs4_tone, in_band_sndr  # noqa: E402
+from pukres.measure import fs4_tone, in_band_sndr, read_tran  # noqa: E402
 
 CLOCK = 8e6
 PERIOD = 1 / CLOCK
@@ -31,6 +32,37 @@ BAND = 20e3
 
 # incremental Gm of I_L tanh(Gm v / I_L) is down 10 % at Gm v / I_L = atanh(sqrt(0.1))
 TANH_10_PERCENT = math.atanh(math.sqrt(0.1))
+
+
+class Transfer:
+    """Differential output current against differential input voltage, from a bench ramp."""
+
+    def __init__(self, volts, amps):
+        self.volts = np.asarray(volts, dtype=float)
+        self.amps = np.asarray(amps, dtype=float)
+        if len(self.volts) < 8 or np.any(np.diff(self.volts) <= 0):
+            raise ValueError("a transfer needs a rising voltage ramp of at least 8 points")
+        if self.volts[0] >= 0 or self.volts[-1] <= 0:
+            raise ValueError("a transfer must span zero")
+        self.offset = float(np.interp(0.0, self.volts, self.amps))
+        near = np.abs(self.volts) <= 0.02 * max(-self.volts[0], self.volts[-1])
+        if np.count_nonzero(near) < 3:
+            raise ValueError("too few points near zero for the small-signal slope")
+        self.slope = float(np.polyfit(self.volts[near], self.amps[near], 1)[0])
+
+    @classmethod
+    def read(cls, path):
+        """A ramp written by wrdata with wr_singlescale: time, voltage, current."""
+        _, columns = read_tran(path, 2)
+        return cls(columns[:, 0], columns[:, 1])
+
+    def current(self, v):
+        """Measured current less its offset, flat beyond the ramp's ends."""
+        return float(np.interp(v, self.volts, self.amps)) - self.offset
+
+    def shape(self, v):
+        """The transfer scaled to a small-signal slope of one."""
+        return self.current(v) / self.slope
 
 
 @dataclass
@@ -44,6 +76,10 @@ class Loop:
     weight_ratio: float = 0.56       # I2 / I1
     compress1: float = math.inf      # node-1 voltage at which gm1's incremental Gm is down 10 % (V)
     compress2: float = math.inf      # the same for gm2 on node 2
+    transfer1: Transfer = None       # gm1 as measured, scaled to gm1
+    transfer2: Transfer = None       # gm2 as measured, scaled to gm2
+    node1: Transfer = None           # node 1's own conductance as measured, its departure from a line
+    dac_isi: float = 0.0             # charge a DAC transition adds, in units of its drive times a clock
     dither: float = 0.0              # comparator-input dither, V, random sign every clock
     steps: int = 16                  # sub-steps a clock, even
     seed: int = 1
@@ -82,33 +118,55 @@ class Loop:
             return 0.0
         return limit * math.tanh(current / limit) - current
 
+    def excess1(self, v1):
+        if self.transfer1 is not None:
+            return self.gm1 * (self.transfer1.shape(v1) - v1)
+        return self.excess(self.gm1 * v1, self.limit1)
+
+    def excess2(self, v2):
+        if self.transfer2 is not None:
+            return self.gm2 * (self.transfer2.shape(v2) - v2)
+        return self.excess(self.gm2 * v2, self.limit2)
+
+    def node1_excess(self, v1):
+        if self.node1 is None:
+            return 0.0
+        return self.node1.current(v1) - self.node1.slope * v1
+
     def run(self, clocks, amplitude_dbfs=-6.02, frequency=CARRIER, state=(0.0, 0.0, 0.0), peak_from=0):
         """Bits (+-1), and the peak node voltages and transconductor currents from clock `peak_from` on."""
         amplitude = FULL_SCALE * 10 ** (amplitude_dbfs / 20) if amplitude_dbfs is not None else 0.0
         random = np.random.default_rng(self.seed)
         x = np.array(state, dtype=float)
         dac = 1.0
+        transition = np.zeros(2)
+        h = PERIOD / self.steps
         bits = np.empty(clocks)
         peak = {"v1": 0.0, "v2": 0.0, "i1": 0.0, "i2": 0.0}
         for n in range(clocks):
             noise = self.dither * random.choice((-1.0, 1.0))
             bits[n] = 1.0 if x[1] - x[2] + noise > 0 else -1.0
             for k in range(self.steps):
+                transition[:] = 0.0
                 if k == self.steps // 2:
+                    if bits[n] != dac:
+                        # rise against fall: the same charge for either edge, spread over one sub-step
+                        transition[:] = self.dac_isi * PERIOD / h * np.array([self.i1, self.i2])
                     dac = bits[n]
                 t = (n + (k + 0.5) / self.steps) * PERIOD
                 vin = amplitude * math.sin(2 * math.pi * frequency * t)
-                i1 = self.gm1 * x[0]
-                i2 = self.gm2 * x[1]
-                u = np.array([self.gm_in * vin + self.i1 * dac - self.excess(i2, self.limit2),
-                              self.i2 * dac + self.excess(i1, self.limit1)])
+                excess1 = self.excess1(x[0])
+                excess2 = self.excess2(x[1])
+                u = np.array([self.gm_in * vin + self.i1 * dac - excess2 - self.node1_excess(x[0]),
+                              self.i2 * dac + excess1]) + transition
+                if n >= peak_from:
+                    peak["i1"] = max(peak["i1"], abs(self.gm1 * x[0] + excess1))
+                    peak["i2"] = max(peak["i2"], abs(self.gm2 * x[1] + excess2))
                 x = self.phi @ x + self.gamma @ u
                 if n < peak_from:
                     continue
                 peak["v1"] = max(peak["v1"], abs(x[0]))
                 peak["v2"] = max(peak["v2"], abs(x[1]))
-                peak["i1"] = max(peak["i1"], abs(i1 + self.excess(i1, self.limit1)))
-                peak["i2"] = max(peak["i2"], abs(i2 + self.excess(i2, self.limit2)))
         return bits, peak
 
     def ring_down(self, clocks, v1=0.1):
@@ -141,12 +199,19 @@ def main():
     parser.add_argument("--gm-in", type=float, default=150e-6)
     parser.add_argument("--compress1", type=float, default=math.inf, help="gm1's 10 %% point on node 1 (V)")
     parser.add_argument("--compress2", type=float, default=math.inf, help="gm2's 10 %% point on node 2 (V)")
+    parser.add_argument("--transfer1", type=Path, help="gm1's measured transfer (wrdata: time, V, A)")
+    parser.add_argument("--transfer2", type=Path, help="gm2's measured transfer")
+    parser.add_argument("--node1", type=Path, help="node 1's measured conductance, Q pair included")
+    parser.add_argument("--dac-isi", type=float, default=0.0, help="charge a DAC edge adds, in drive times a clock")
     parser.add_argument("--frequency", type=float, default=2.004e6)
     parser.add_argument("--dbfs", type=float, default=-6.02)
     args = parser.parse_args()
 
-    loop = Loop(gm_in=args.gm_in, q=args.q, dither=args.dither,
-                compress1=args.compress1, compress2=args.compress2)
+    measured = {name: Transfer.read(path) if path else None
+                for name, path in (("transfer1", args.transfer1), ("transfer2", args.transfer2),
+                                   ("node1", args.node1))}
+    loop = Loop(gm_in=args.gm_in, q=args.q, dither=args.dither, dac_isi=args.dac_isi,
+                compress1=args.compress1, compress2=args.compress2, **measured)
     if args.case == "ringdown":
         clocks = args.clocks or 2000
         print(f"q_set = {args.q:g}")
