@@ -14,7 +14,7 @@ xgm2 vdd 0 gm2_1p gm2_1n gm2_2p gm2_2n 0 0 0 0 0 nbias_gm pbias_gm pukres_resona
 vgm2_1p gm2_1p 0 1.0
 vgm2_1n gm2_1n 0 1.0
 vgm2_cm gm2_cm 0 1.0
-vgm2_2p gm2_2p gm2_cm pwl(0 -0.4 100u 0.4)
+vgm2_2p gm2_2p gm2_cm pwl(0 -0.5 100u 0.5)
 egm2_2n gm2_2n gm2_cm gm2_2p gm2_cm -1
 
 * gm1: node 1 ramped, current into the held node 2. Q code 31, so the current into the node-1
@@ -23,7 +23,7 @@ xgm1 vdd 0 gm1_1p gm1_1n gm1_2p gm1_2n vdd vdd vdd vdd vdd nbias_gm pbias_gm puk
 vgm1_2p gm1_2p 0 1.0
 vgm1_2n gm1_2n 0 1.0
 vgm1_cm gm1_cm 0 1.0
-vgm1_1p gm1_1p gm1_cm pwl(0 -0.4 100u 0.4)
+vgm1_1p gm1_1p gm1_cm pwl(0 -0.5 100u 0.5)
 egm1_1n gm1_1n gm1_cm gm1_1p gm1_cm -1
 
 * supply current: nodes free, Q code 0, a supply of its own
@@ -106,7 +106,7 @@ print pair_vgs_v load_vsg_v
 let idd_ua = -i(vdd_free) * 1e6
 print idd_ua
 
-* gm2 transfer, node 2 from -0.8 V to 0.8 V differential
+* gm2 transfer, node 2 from -1.0 V to 1.0 V differential
 tran 0.2u 100u
 let vd = 2 * (v(gm2_2p) - v(gm2_cm))
 let iout = (i(vgm2_1n) - i(vgm2_1p)) / 2
