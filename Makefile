@@ -83,7 +83,7 @@ resonator_q: gds
 sndr_budget: gds
 	$(SIM) resonator --corner tt --schematic
 	$(SIM) dac --corner tt
-	$(PYTHON) tools/sndr_budget.py build/signoff/pukres.sim.resonator/spec/resonator/tt \
+	$(PYTHON) tools/sndr_budget.py --shapes build/signoff/pukres.sim.resonator/spec/resonator/tt \
 	  build/signoff/pukres.sim.dac/spec/dac/tt
 
 # in-band SNDR of the transistor loop, about an hour a corner, outside CI

@@ -45,9 +45,9 @@ class Transfer:
         if self.volts[0] >= 0 or self.volts[-1] <= 0:
             raise ValueError("a transfer must span zero")
         self.offset = float(np.interp(0.0, self.volts, self.amps))
-        near = np.abs(self.volts) <= 0.02 * max(-self.volts[0], self.volts[-1])
-        if np.count_nonzero(near) < 3:
-            raise ValueError("too few points near zero for the small-signal slope")
+        # slope from the points within 2 % of the span about zero, or the three nearest
+        within = np.count_nonzero(np.abs(self.volts) <= 0.02 * max(-self.volts[0], self.volts[-1]))
+        near = np.argsort(np.abs(self.volts))[:max(3, within)]
         self.slope = float(np.polyfit(self.volts[near], self.amps[near], 1)[0])
 
     @classmethod
