@@ -7,3 +7,9 @@ Cause: a degenerated pair with a tail current source is class A, so each side de
 A cell that reuses its current does not fit the supply. Stacking a PMOS pair on the NMOS pair with both gates on the same node needs the NMOS gate-source voltage, the PMOS source-gate voltage, two tail saturation voltages and two degeneration drops within 1.62 V. At ss_cold the resonator bench reads 0.62 V for a gm1 pair device and 0.83 V for a load unit, which leaves about 0.17 V for the rest, while each degeneration half must drop about 0.4 V for 0.65 V of linear range (the range is about the DC voltage across the degeneration). With separate tails instead of the midpoint tail the drop goes away, but the sources then swing 0.3 V towards ground and the tails' noise returns. A PMOS half whose gates are level-shifted or attenuated, or loads that mirror the opposite side's current, would carry signal in the loads but add the noise of the divider or multiply the noise of the mirror diodes. We built none of these.
 
 Fix, within the supply row: the pairs are W=300 L=0.5 lvt devices (the gate area of the former W=150 L=1), whose 2/gm is about 0.65 kOhm against about 0.8 kOhm, and the degeneration halves went from 1.35 to 1.43 kOhm to keep Gm at 250.9 uS at tt (231.5 uS at ss_cold, 277.3 uS at ff_hot). This helps the transistors' share of 1/Gm more than the range. The range itself needs more current and more headroom at once. A stand-alone gm stage in a scratch deck (tails fed from an ideal 10 uA diode, Gm trimmed to about 240 uS) reached 0.57 V with 185 uA a side and 0.70 V with 209 uA a side, about 0.2 and 0.3 mA more for both transconductors. The larger drop across the degeneration halves then left the midpoint tail 6 mV of margin at ss_cold in the first case and took it 19 mV out of saturation in the second, so the pair would also need a lower gate-source voltage or the nodes a higher common mode.
+
+## Second attempt: a regulated follower on each side
+
+Each side of gm1 and gm2 got a sense follower (lvt W=10 L=1 at 5 uA from half a load unit) whose source follows the input at constant current, and a PMOS gain stage (lvt W=20 L=0.5, 2.5 uA sink) that drives the main device's gate, so that the main device's gate-source voltage leaves the transfer. The degeneration halves went to 1.71 kOhm, since the pair's 1/gm no longer counts, and the resistors' share of 1/Gm rose from 72 to 86 %. In a scratch deck that reproduces the resonator bench's transfer (350 mV at tt on the old cell), with no Miller capacitor, the transfer was straight within about 2 % up to a hard knee where the falling side's 124 uA runs out: the 10 % point was 466, 444 and 510 mV at tt, ss_cold and ff_hot. The sizing loop with that tt transfer gave 54.1 to 58.5 dB over three tones, as a linear cell does.
+
+It was not kept. Compensated with 0.8 pF Miller capacitors, the local loops had 50 to 86 degrees of margin with the nodes free, but oscillated with the nodes held as in the bench (-53 degrees). The closed local loop added 9 to 19 degrees of phase to Gm at 2 MHz, far beyond the one or two degrees that the Q code can take up, and the sense devices doubled gm2's differential output noise current at 2 MHz (3.5 to 7.5 pA/rtHz at tt, 4.0 to 12.7 at ff_hot). The cell stayed in a scratch clone and is not in the tree.
