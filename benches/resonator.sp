@@ -27,12 +27,18 @@ vgm1_1p gm1_1p gm1_cm pwl(0 -0.5 100u 0.5)
 egm1_1n gm1_1n gm1_cm gm1_1p gm1_cm -1
 
 * supply current: nodes free, Q code 0, a supply of its own
+* Without the nodeset the operating point lands in a second, latched state: node 1 at vdd,
+* node 2 near 0.25 V, and gm1's adaptive tail near 200 uA. Start-up must be checked for it.
+.nodeset v(free_1p)=1 v(free_1n)=1 v(free_2p)=1 v(free_2n)=1
 xfree vdd_free 0 free_1p free_1n free_2p free_2n 0 0 0 0 0 nbias_gm pbias_gm pukres_resonator
 vdd_free vdd_free 0 {vdd}
 
 * swing check: both node pairs driven in quadrature at 2 MHz, 0.65 V differential peak each,
 * amplitudes set after the transfers so that the shared bias block is quiet during them
-xsw vdd 0 sw_1p sw_1n sw_2p sw_2n 0 0 0 0 0 nbias_gm pbias_gm pukres_resonator
+* The nodes are held by sources, which also feed the tails, so the current is read in the ground
+* return: in the loop the loads and injectors supply the same average through vdd.
+xsw vdd sw_ground sw_1p sw_1n sw_2p sw_2n 0 0 0 0 0 nbias_gm pbias_gm pukres_resonator
+vsw_ground sw_ground 0 0
 vsw_1p sw_1p 0 sin(1.0 0 2e6 0 0 90)
 vsw_1n sw_1n 0 sin(1.0 0 2e6 0 0 90)
 vsw_2p sw_2p 0 sin(1.0 0 2e6)
@@ -95,6 +101,20 @@ print margin_l1p_mv margin_l1n_mv margin_l2p_mv margin_l2n_mv margin_lb_mv margi
 print margin_tqp_mv margin_tqn_mv margin_pref_mv margin_e1s_mv margin_e1r_mv margin_te1_mv margin_d1s_mv margin_d1r_mv
 print margin_i1p_mv margin_i1n_mv margin_e2s_mv margin_e2r_mv margin_te2_mv margin_d2s_mv margin_d2r_mv margin_i2p_mv
 print margin_i2n_mv
+let margin_a1r_mv = (abs(@m.xdut.xreso.xa1r.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xreso.xa1r.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+let margin_a1q_mv = (abs(@m.xdut.xreso.xa1q.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xreso.xa1q.msky130_fd_pr__pfet_01v8[vdsat])) * 1000
+let margin_a1f_mv = (abs(@m.xdut.xreso.xa1f.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xreso.xa1f.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+let margin_a1t_mv = (abs(@m.xdut.xreso.xa1t.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xreso.xa1t.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+let margin_a2r_mv = (abs(@m.xdut.xreso.xa2r.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xreso.xa2r.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+let margin_a2q_mv = (abs(@m.xdut.xreso.xa2q.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xreso.xa2q.msky130_fd_pr__pfet_01v8[vdsat])) * 1000
+let margin_a2f_mv = (abs(@m.xdut.xreso.xa2f.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xreso.xa2f.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+let margin_a2t_mv = (abs(@m.xdut.xreso.xa2t.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xreso.xa2t.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+print margin_a1r_mv margin_a1q_mv margin_a1f_mv margin_a1t_mv margin_a2r_mv margin_a2q_mv margin_a2f_mv margin_a2t_mv
+
+* adaptive tails at rest
+let adapt1_ua = @m.xdut.xreso.xa1t.msky130_fd_pr__nfet_01v8[id] * 1e6
+let adapt2_ua = @m.xdut.xreso.xa2t.msky130_fd_pr__nfet_01v8[id] * 1e6
+print adapt1_ua adapt2_ua
 
 * gate-source voltages of a gm1 pair device and a load unit, the headroom a stacked
 * NMOS and PMOS cell would need
@@ -106,7 +126,7 @@ print pair_vgs_v load_vsg_v
 let idd_ua = -i(vdd_free) * 1e6
 print idd_ua
 
-* gm2 transfer, node 2 from -0.5 V to 0.5 V differential
+* gm2 transfer, node 2 from -1.0 V to 1.0 V differential
 tran 0.2u 100u
 let vd = 2 * (v(gm2_2p) - v(gm2_cm))
 let iout = (i(vgm2_1n) - i(vgm2_1p)) / 2
@@ -187,12 +207,59 @@ save @m.xsw.xd2s.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xsw.xd2s.msky130_fd_pr__pf
 save @m.xsw.xd2r.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xsw.xd2r.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 save @m.xsw.xi2p.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xsw.xi2p.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 save @m.xsw.xi2n.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xsw.xi2n.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xsw.xa1r.msky130_fd_pr__nfet_01v8[vds] @m.xsw.xa1r.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xsw.xa1q.msky130_fd_pr__pfet_01v8[vds] @m.xsw.xa1q.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xsw.xa1f.msky130_fd_pr__nfet_01v8[vds] @m.xsw.xa1f.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xsw.xa1t.msky130_fd_pr__nfet_01v8[vds] @m.xsw.xa1t.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xsw.xa2r.msky130_fd_pr__nfet_01v8[vds] @m.xsw.xa2r.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xsw.xa2q.msky130_fd_pr__pfet_01v8[vds] @m.xsw.xa2q.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xsw.xa2f.msky130_fd_pr__nfet_01v8[vds] @m.xsw.xa2f.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xsw.xa2t.msky130_fd_pr__nfet_01v8[vds] @m.xsw.xa2t.msky130_fd_pr__nfet_01v8[vdsat]
+save i(vsw_ground)
+
+* average current at the loop's 0.43 V peak swing
+alter @vsw_1p[sin] = [ $node1_cm 0.215 2e6 0 0 90 ]
+alter @vsw_1n[sin] = [ $node1_cm -0.215 2e6 0 0 90 ]
+alter @vsw_2p[sin] = [ $node2_cm 0.215 2e6 ]
+alter @vsw_2n[sin] = [ $node2_cm -0.215 2e6 ]
+tran 2n 2u 1u
+meas tran swing430_idd avg i(vsw_ground) from=1u to=2u
+let swing430_idd_ua = swing430_idd * 1e6
+set swing430_idd_ua = "$&swing430_idd_ua"
+
 * the swing check runs about the core's node common modes
 alter @vsw_1p[sin] = [ $node1_cm 0.325 2e6 0 0 90 ]
 alter @vsw_1n[sin] = [ $node1_cm -0.325 2e6 0 0 90 ]
 alter @vsw_2p[sin] = [ $node2_cm 0.325 2e6 ]
 alter @vsw_2n[sin] = [ $node2_cm -0.325 2e6 ]
 tran 2n 2u 1u
+meas tran swing650_idd avg i(vsw_ground) from=1u to=2u
+let swing650_idd_ua = swing650_idd * 1e6
+set swing650_idd_ua = "$&swing650_idd_ua"
+let swing_a1r = (abs(@m.xsw.xa1r.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xsw.xa1r.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+meas tran swing_a1r_mv min swing_a1r
+set swing_a1r_mv = "$&swing_a1r_mv"
+let swing_a1q = (abs(@m.xsw.xa1q.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xsw.xa1q.msky130_fd_pr__pfet_01v8[vdsat])) * 1000
+meas tran swing_a1q_mv min swing_a1q
+set swing_a1q_mv = "$&swing_a1q_mv"
+let swing_a1f = (abs(@m.xsw.xa1f.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xsw.xa1f.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+meas tran swing_a1f_mv min swing_a1f
+set swing_a1f_mv = "$&swing_a1f_mv"
+let swing_a1t = (abs(@m.xsw.xa1t.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xsw.xa1t.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+meas tran swing_a1t_mv min swing_a1t
+set swing_a1t_mv = "$&swing_a1t_mv"
+let swing_a2r = (abs(@m.xsw.xa2r.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xsw.xa2r.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+meas tran swing_a2r_mv min swing_a2r
+set swing_a2r_mv = "$&swing_a2r_mv"
+let swing_a2q = (abs(@m.xsw.xa2q.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xsw.xa2q.msky130_fd_pr__pfet_01v8[vdsat])) * 1000
+meas tran swing_a2q_mv min swing_a2q
+set swing_a2q_mv = "$&swing_a2q_mv"
+let swing_a2f = (abs(@m.xsw.xa2f.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xsw.xa2f.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+meas tran swing_a2f_mv min swing_a2f
+set swing_a2f_mv = "$&swing_a2f_mv"
+let swing_a2t = (abs(@m.xsw.xa2t.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xsw.xa2t.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+meas tran swing_a2t_mv min swing_a2t
+set swing_a2t_mv = "$&swing_a2t_mv"
 let swing_tbp = (abs(@m.xsw.xtbp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xsw.xtbp.msky130_fd_pr__pfet_01v8[vdsat])) * 1000
 meas tran swing_tbp_mv min swing_tbp
 set swing_tbp_mv = "$&swing_tbp_mv"
@@ -397,6 +464,30 @@ end
 if $swing_i2n_mv lt swing_min_mv
   let swing_min_mv = $swing_i2n_mv
 end
+if $swing_a1r_mv lt swing_min_mv
+  let swing_min_mv = $swing_a1r_mv
+end
+if $swing_a1q_mv lt swing_min_mv
+  let swing_min_mv = $swing_a1q_mv
+end
+if $swing_a1f_mv lt swing_min_mv
+  let swing_min_mv = $swing_a1f_mv
+end
+if $swing_a1t_mv lt swing_min_mv
+  let swing_min_mv = $swing_a1t_mv
+end
+if $swing_a2r_mv lt swing_min_mv
+  let swing_min_mv = $swing_a2r_mv
+end
+if $swing_a2q_mv lt swing_min_mv
+  let swing_min_mv = $swing_a2q_mv
+end
+if $swing_a2f_mv lt swing_min_mv
+  let swing_min_mv = $swing_a2f_mv
+end
+if $swing_a2t_mv lt swing_min_mv
+  let swing_min_mv = $swing_a2t_mv
+end
 let swing_tbp_mv = $swing_tbp_mv
 let swing_tbn_mv = $swing_tbn_mv
 let swing_m1p_mv = $swing_m1p_mv
@@ -435,6 +526,18 @@ let swing_i2p_mv = $swing_i2p_mv
 print swing_i1p_mv swing_i1n_mv swing_e2s_mv swing_e2r_mv swing_te2_mv swing_d2s_mv swing_d2r_mv swing_i2p_mv
 let swing_i2n_mv = $swing_i2n_mv
 print swing_i2n_mv
+let swing_a1r_mv = $swing_a1r_mv
+let swing_a1q_mv = $swing_a1q_mv
+let swing_a1f_mv = $swing_a1f_mv
+let swing_a1t_mv = $swing_a1t_mv
+let swing_a2r_mv = $swing_a2r_mv
+let swing_a2q_mv = $swing_a2q_mv
+let swing_a2f_mv = $swing_a2f_mv
+let swing_a2t_mv = $swing_a2t_mv
+print swing_a1r_mv swing_a1q_mv swing_a1f_mv swing_a1t_mv swing_a2r_mv swing_a2q_mv swing_a2f_mv swing_a2t_mv
+let swing430_idd_ua = $swing430_idd_ua
+let swing650_idd_ua = $swing650_idd_ua
+print swing430_idd_ua swing650_idd_ua
 print swing_min_mv
 .endc
 

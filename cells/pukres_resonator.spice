@@ -13,14 +13,40 @@ xr1p s1p t1 vss sky130_fd_pr__res_high_po w=1.41 l=5.0 ; two 1.43 kOhm halves, G
 xr1n t1 s1n vss sky130_fd_pr__res_high_po w=1.41 l=5.0
 * One tail at the midpoint, so its noise reaches both sides equally and leaves as common mode.
 * Separate tails sent about 20 nV/rtHz each to the input. The price is 0.19 V of DC across each half.
-xt1 t1 tailbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=28 ; 280 uA, 140 uA a side above the 110 uA signal peak
+xt1 t1 tailbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=25 ; 250 uA, with the adaptive tail's 25 uA at rest 137 uA a side
+
+* gm1 adaptive tail
+* The extra tail current grows with |v1| so that the falling side never starves, which moves
+* the 10 % point of Gm1 from 0.35 V to about 0.8 V. A flipped follower holds a1_sink where the
+* replica on the sensed common mode carries xa1q's current. An input device rising above the
+* common mode drives its resistor into a1_sink, and xa1f and its copy xa1t sink that current.
+* Above about 1.2 V of common mode the replica leaves saturation and the extra tail turns on
+* in full. Check start-up for the state with node 1 at vdd and node 2 held low.
+xa1p vdd n1p a1p_source vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; an eighth of the replica, so the onset is near 0.3 V
+xa1n vdd n1n a1n_source vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xra1p a1p_source a1_sink vss sky130_fd_pr__res_high_po w=0.69 l=14 ; 6.8 kOhm, slope of the extra current, tracks 1/Gm
+xra1n a1n_source a1_sink vss sky130_fd_pr__res_high_po w=0.69 l=14
+xa1r a1_gate cm1 a1_sink vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 ; regular threshold, keeps 0.15 V across it at rest against 0.05 V with lvt
+xa1q a1_gate pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1.9 uA
+xa1f a1_sink a1_gate vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58 ; 2.5 uA at rest
+xa1t t1 a1_gate vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=10 ; ten times xa1f, 25 uA at rest, weak inversion up to 200 uA for headroom
 
 * gm2, node 2 to node 1, inverted
 xm2p n1p n2p s2p vss sky130_fd_pr__nfet_01v8_lvt w=300 l=0.5 ad=87 as=87 pd=600.6 ps=600.6 ; as gm1
 xm2n n1n n2n s2n vss sky130_fd_pr__nfet_01v8_lvt w=300 l=0.5 ad=87 as=87 pd=600.6 ps=600.6
 xr2p s2p t2 vss sky130_fd_pr__res_high_po w=1.41 l=5.0 ; as gm1
 xr2n t2 s2n vss sky130_fd_pr__res_high_po w=1.41 l=5.0
-xt2 t2 tailbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=28 ; 280 uA, 140 uA a side above the 110 uA signal peak
+xt2 t2 tailbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=25 ; as gm1
+
+* gm2 adaptive tail, as gm1 on node 2
+xa2p vdd n2p a2p_source vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xa2n vdd n2n a2n_source vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xra2p a2p_source a2_sink vss sky130_fd_pr__res_high_po w=0.69 l=14
+xra2n a2n_source a2_sink vss sky130_fd_pr__res_high_po w=0.69 l=14
+xa2r a2_gate cm2 a2_sink vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8
+xa2q a2_gate pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xa2f a2_sink a2_gate vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xa2t t2 a2_gate vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=10
 
 * loads, 10 uA units
 * The loads supply 80 to 90 % of what the node sinks, so the CMFB injectors always source
