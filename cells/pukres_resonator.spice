@@ -20,8 +20,9 @@ xt1 t1 tailbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.5
 * the 10 % point of Gm1 from 0.35 V to about 0.8 V. A flipped follower holds a1_sink where the
 * replica on the sensed common mode carries xa1q's current. An input device rising above the
 * common mode drives its resistor into a1_sink, and xa1f and its copy xa1t sink that current.
-* Above about 1.2 V of common mode the replica leaves saturation and the extra tail turns on
-* in full. Check start-up for the state with node 1 at vdd and node 2 held low.
+* About 0.15 V above its rest common mode the replica leaves saturation and the extra tail
+* turns on in full, which holds node 1 at vdd and node 2 low: the core's operating point
+* lands there at ff_hot. The detector must be made blind to the common mode.
 xa1p vdd n1p a1p_source vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; an eighth of the replica, so the onset is near 0.3 V
 xa1n vdd n1n a1n_source vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xra1p a1p_source a1_sink vss sky130_fd_pr__res_high_po w=0.69 l=14 ; 6.8 kOhm, slope of the extra current, tracks 1/Gm
