@@ -142,6 +142,9 @@ if -vd_low lt vd_high
 end
 set gm2_us = "$&gm2_us"
 set gm2_lin_mv = "$&gm2_lin_mv"
+* large-signal transfers for the sizing loop's budget, written into the run folder
+set wr_singlescale
+wrdata gm2_transfer.txt vd iout
 
 * gm1 transfer from the same ramp on node 1, and node 1's own conductance at Q code 31
 let vd = 2 * (v(gm1_1p) - v(gm1_cm))
@@ -172,6 +175,9 @@ if -vq_low lt vq_high
 end
 set q31_g_us = "$&q31_g_us"
 set q31_lin_mv = "$&q31_lin_mv"
+let inode1 = -inode
+wrdata gm1_transfer.txt vd iout
+wrdata node1_transfer.txt vd inode1
 
 * swing check: least vds - vdsat over the third and fourth cycle, node pairs in quadrature
 save @m.xsw.xtbp.msky130_fd_pr__pfet_01v8[vds] @m.xsw.xtbp.msky130_fd_pr__pfet_01v8[vdsat]
