@@ -27,9 +27,6 @@ vgm1_1p gm1_1p gm1_cm pwl(0 -0.5 100u 0.5)
 egm1_1n gm1_1n gm1_cm gm1_1p gm1_cm -1
 
 * supply current: nodes free, Q code 0, a supply of its own
-* Without the nodeset the operating point lands in a second, latched state: node 1 at vdd,
-* node 2 near 0.25 V, and gm1's adaptive tail near 200 uA. Start-up must be checked for it.
-.nodeset v(free_1p)=1 v(free_1n)=1 v(free_2p)=1 v(free_2n)=1
 xfree vdd_free 0 free_1p free_1n free_2p free_2n 0 0 0 0 0 nbias_gm pbias_gm pukres_resonator
 vdd_free vdd_free 0 {vdd}
 
@@ -101,19 +98,34 @@ print margin_l1p_mv margin_l1n_mv margin_l2p_mv margin_l2n_mv margin_lb_mv margi
 print margin_tqp_mv margin_tqn_mv margin_pref_mv margin_e1s_mv margin_e1r_mv margin_te1_mv margin_d1s_mv margin_d1r_mv
 print margin_i1p_mv margin_i1n_mv margin_e2s_mv margin_e2r_mv margin_te2_mv margin_d2s_mv margin_d2r_mv margin_i2p_mv
 print margin_i2n_mv
-let margin_a1r_mv = (abs(@m.xdut.xreso.xa1r.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xreso.xa1r.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
-let margin_a1q_mv = (abs(@m.xdut.xreso.xa1q.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xreso.xa1q.msky130_fd_pr__pfet_01v8[vdsat])) * 1000
-let margin_a1f_mv = (abs(@m.xdut.xreso.xa1f.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xreso.xa1f.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
-let margin_a1t_mv = (abs(@m.xdut.xreso.xa1t.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xreso.xa1t.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
-let margin_a2r_mv = (abs(@m.xdut.xreso.xa2r.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xreso.xa2r.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
-let margin_a2q_mv = (abs(@m.xdut.xreso.xa2q.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xreso.xa2q.msky130_fd_pr__pfet_01v8[vdsat])) * 1000
-let margin_a2f_mv = (abs(@m.xdut.xreso.xa2f.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xreso.xa2f.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
-let margin_a2t_mv = (abs(@m.xdut.xreso.xa2t.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xreso.xa2t.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
-print margin_a1r_mv margin_a1q_mv margin_a1f_mv margin_a1t_mv margin_a2r_mv margin_a2q_mv margin_a2f_mv margin_a2t_mv
 
 * adaptive tails at rest
-let adapt1_ua = @m.xdut.xreso.xa1t.msky130_fd_pr__nfet_01v8[id] * 1e6
-let adapt2_ua = @m.xdut.xreso.xa2t.msky130_fd_pr__nfet_01v8[id] * 1e6
+
+* adaptive tails at rest: margins, and the extra current of each
+let margin_a1p_mv = (abs(@m.xdut.xreso.xa1p.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xreso.xa1p.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
+let margin_a1n_mv = (abs(@m.xdut.xreso.xa1n.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xreso.xa1n.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
+let margin_a1sp_mv = (abs(@m.xdut.xreso.xa1sp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xreso.xa1sp.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+let margin_a1sn_mv = (abs(@m.xdut.xreso.xa1sn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xreso.xa1sn.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+let margin_a1lp_mv = (abs(@m.xdut.xreso.xa1lp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xreso.xa1lp.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+let margin_a1ln_mv = (abs(@m.xdut.xreso.xa1ln.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xreso.xa1ln.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+let margin_a1cp_mv = (abs(@m.xdut.xreso.xa1cp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xreso.xa1cp.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+let margin_a1cn_mv = (abs(@m.xdut.xreso.xa1cn.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xreso.xa1cn.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+let margin_a1tp_mv = (abs(@m.xdut.xreso.xa1tp.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xreso.xa1tp.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
+let margin_a1tn_mv = (abs(@m.xdut.xreso.xa1tn.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xreso.xa1tn.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
+let margin_a2p_mv = (abs(@m.xdut.xreso.xa2p.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xreso.xa2p.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
+let margin_a2n_mv = (abs(@m.xdut.xreso.xa2n.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xreso.xa2n.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
+let margin_a2sp_mv = (abs(@m.xdut.xreso.xa2sp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xreso.xa2sp.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+let margin_a2sn_mv = (abs(@m.xdut.xreso.xa2sn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xreso.xa2sn.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+let margin_a2lp_mv = (abs(@m.xdut.xreso.xa2lp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xreso.xa2lp.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+let margin_a2ln_mv = (abs(@m.xdut.xreso.xa2ln.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xreso.xa2ln.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+let margin_a2cp_mv = (abs(@m.xdut.xreso.xa2cp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xreso.xa2cp.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+let margin_a2cn_mv = (abs(@m.xdut.xreso.xa2cn.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xreso.xa2cn.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+let margin_a2tp_mv = (abs(@m.xdut.xreso.xa2tp.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xreso.xa2tp.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
+let margin_a2tn_mv = (abs(@m.xdut.xreso.xa2tn.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xreso.xa2tn.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
+print margin_a1p_mv margin_a1n_mv margin_a1sp_mv margin_a1sn_mv margin_a1lp_mv margin_a1ln_mv margin_a1cp_mv margin_a1cn_mv margin_a1tp_mv margin_a1tn_mv
+print margin_a2p_mv margin_a2n_mv margin_a2sp_mv margin_a2sn_mv margin_a2lp_mv margin_a2ln_mv margin_a2cp_mv margin_a2cn_mv margin_a2tp_mv margin_a2tn_mv
+let adapt1_ua = (@m.xdut.xreso.xa1tp.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xreso.xa1tn.msky130_fd_pr__nfet_01v8_lvt[id]) * 1e6
+let adapt2_ua = (@m.xdut.xreso.xa2tp.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xreso.xa2tn.msky130_fd_pr__nfet_01v8_lvt[id]) * 1e6
 print adapt1_ua adapt2_ua
 
 * gate-source voltages of a gm1 pair device and a load unit, the headroom a stacked
@@ -125,6 +137,9 @@ print pair_vgs_v load_vsg_v
 * supply current of the resonator alone
 let idd_ua = -i(vdd_free) * 1e6
 print idd_ua
+let free_node1_cm_v = (v(free_1p) + v(free_1n)) / 2
+let free_node2_cm_v = (v(free_2p) + v(free_2n)) / 2
+print free_node1_cm_v free_node2_cm_v
 
 * gm2 transfer, node 2 from -1.0 V to 1.0 V differential
 tran 0.2u 100u
@@ -213,14 +228,26 @@ save @m.xsw.xd2s.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xsw.xd2s.msky130_fd_pr__pf
 save @m.xsw.xd2r.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xsw.xd2r.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 save @m.xsw.xi2p.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xsw.xi2p.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 save @m.xsw.xi2n.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xsw.xi2n.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-save @m.xsw.xa1r.msky130_fd_pr__nfet_01v8[vds] @m.xsw.xa1r.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xsw.xa1q.msky130_fd_pr__pfet_01v8[vds] @m.xsw.xa1q.msky130_fd_pr__pfet_01v8[vdsat]
-save @m.xsw.xa1f.msky130_fd_pr__nfet_01v8[vds] @m.xsw.xa1f.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xsw.xa1t.msky130_fd_pr__nfet_01v8[vds] @m.xsw.xa1t.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xsw.xa2r.msky130_fd_pr__nfet_01v8[vds] @m.xsw.xa2r.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xsw.xa2q.msky130_fd_pr__pfet_01v8[vds] @m.xsw.xa2q.msky130_fd_pr__pfet_01v8[vdsat]
-save @m.xsw.xa2f.msky130_fd_pr__nfet_01v8[vds] @m.xsw.xa2f.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xsw.xa2t.msky130_fd_pr__nfet_01v8[vds] @m.xsw.xa2t.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xsw.xa1p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xsw.xa1p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xsw.xa1n.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xsw.xa1n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xsw.xa1sp.msky130_fd_pr__nfet_01v8[vds] @m.xsw.xa1sp.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xsw.xa1sn.msky130_fd_pr__nfet_01v8[vds] @m.xsw.xa1sn.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xsw.xa1lp.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xsw.xa1lp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xsw.xa1ln.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xsw.xa1ln.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xsw.xa1cp.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xsw.xa1cp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xsw.xa1cn.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xsw.xa1cn.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xsw.xa1tp.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xsw.xa1tp.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xsw.xa1tn.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xsw.xa1tn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xsw.xa2p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xsw.xa2p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xsw.xa2n.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xsw.xa2n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xsw.xa2sp.msky130_fd_pr__nfet_01v8[vds] @m.xsw.xa2sp.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xsw.xa2sn.msky130_fd_pr__nfet_01v8[vds] @m.xsw.xa2sn.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xsw.xa2lp.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xsw.xa2lp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xsw.xa2ln.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xsw.xa2ln.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xsw.xa2cp.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xsw.xa2cp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xsw.xa2cn.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xsw.xa2cn.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xsw.xa2tp.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xsw.xa2tp.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xsw.xa2tn.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xsw.xa2tn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 save i(vsw_ground)
 
 * average current at the loop's 0.43 V peak swing
@@ -242,30 +269,6 @@ tran 2n 2u 1u
 meas tran swing650_idd avg i(vsw_ground) from=1u to=2u
 let swing650_idd_ua = swing650_idd * 1e6
 set swing650_idd_ua = "$&swing650_idd_ua"
-let swing_a1r = (abs(@m.xsw.xa1r.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xsw.xa1r.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
-meas tran swing_a1r_mv min swing_a1r
-set swing_a1r_mv = "$&swing_a1r_mv"
-let swing_a1q = (abs(@m.xsw.xa1q.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xsw.xa1q.msky130_fd_pr__pfet_01v8[vdsat])) * 1000
-meas tran swing_a1q_mv min swing_a1q
-set swing_a1q_mv = "$&swing_a1q_mv"
-let swing_a1f = (abs(@m.xsw.xa1f.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xsw.xa1f.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
-meas tran swing_a1f_mv min swing_a1f
-set swing_a1f_mv = "$&swing_a1f_mv"
-let swing_a1t = (abs(@m.xsw.xa1t.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xsw.xa1t.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
-meas tran swing_a1t_mv min swing_a1t
-set swing_a1t_mv = "$&swing_a1t_mv"
-let swing_a2r = (abs(@m.xsw.xa2r.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xsw.xa2r.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
-meas tran swing_a2r_mv min swing_a2r
-set swing_a2r_mv = "$&swing_a2r_mv"
-let swing_a2q = (abs(@m.xsw.xa2q.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xsw.xa2q.msky130_fd_pr__pfet_01v8[vdsat])) * 1000
-meas tran swing_a2q_mv min swing_a2q
-set swing_a2q_mv = "$&swing_a2q_mv"
-let swing_a2f = (abs(@m.xsw.xa2f.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xsw.xa2f.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
-meas tran swing_a2f_mv min swing_a2f
-set swing_a2f_mv = "$&swing_a2f_mv"
-let swing_a2t = (abs(@m.xsw.xa2t.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xsw.xa2t.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
-meas tran swing_a2t_mv min swing_a2t
-set swing_a2t_mv = "$&swing_a2t_mv"
 let swing_tbp = (abs(@m.xsw.xtbp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xsw.xtbp.msky130_fd_pr__pfet_01v8[vdsat])) * 1000
 meas tran swing_tbp_mv min swing_tbp
 set swing_tbp_mv = "$&swing_tbp_mv"
@@ -365,6 +368,66 @@ set swing_i2p_mv = "$&swing_i2p_mv"
 let swing_i2n = (abs(@m.xsw.xi2n.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsw.xi2n.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
 meas tran swing_i2n_mv min swing_i2n
 set swing_i2n_mv = "$&swing_i2n_mv"
+let swing_a1p = (abs(@m.xsw.xa1p.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xsw.xa1p.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
+meas tran swing_a1p_mv min swing_a1p
+set swing_a1p_mv = "$&swing_a1p_mv"
+let swing_a1n = (abs(@m.xsw.xa1n.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xsw.xa1n.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
+meas tran swing_a1n_mv min swing_a1n
+set swing_a1n_mv = "$&swing_a1n_mv"
+let swing_a1sp = (abs(@m.xsw.xa1sp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xsw.xa1sp.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+meas tran swing_a1sp_mv min swing_a1sp
+set swing_a1sp_mv = "$&swing_a1sp_mv"
+let swing_a1sn = (abs(@m.xsw.xa1sn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xsw.xa1sn.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+meas tran swing_a1sn_mv min swing_a1sn
+set swing_a1sn_mv = "$&swing_a1sn_mv"
+let swing_a1lp = (abs(@m.xsw.xa1lp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsw.xa1lp.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+meas tran swing_a1lp_mv min swing_a1lp
+set swing_a1lp_mv = "$&swing_a1lp_mv"
+let swing_a1ln = (abs(@m.xsw.xa1ln.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsw.xa1ln.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+meas tran swing_a1ln_mv min swing_a1ln
+set swing_a1ln_mv = "$&swing_a1ln_mv"
+let swing_a1cp = (abs(@m.xsw.xa1cp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsw.xa1cp.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+meas tran swing_a1cp_mv min swing_a1cp
+set swing_a1cp_mv = "$&swing_a1cp_mv"
+let swing_a1cn = (abs(@m.xsw.xa1cn.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsw.xa1cn.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+meas tran swing_a1cn_mv min swing_a1cn
+set swing_a1cn_mv = "$&swing_a1cn_mv"
+let swing_a1tp = (abs(@m.xsw.xa1tp.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xsw.xa1tp.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
+meas tran swing_a1tp_mv min swing_a1tp
+set swing_a1tp_mv = "$&swing_a1tp_mv"
+let swing_a1tn = (abs(@m.xsw.xa1tn.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xsw.xa1tn.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
+meas tran swing_a1tn_mv min swing_a1tn
+set swing_a1tn_mv = "$&swing_a1tn_mv"
+let swing_a2p = (abs(@m.xsw.xa2p.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xsw.xa2p.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
+meas tran swing_a2p_mv min swing_a2p
+set swing_a2p_mv = "$&swing_a2p_mv"
+let swing_a2n = (abs(@m.xsw.xa2n.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xsw.xa2n.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
+meas tran swing_a2n_mv min swing_a2n
+set swing_a2n_mv = "$&swing_a2n_mv"
+let swing_a2sp = (abs(@m.xsw.xa2sp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xsw.xa2sp.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+meas tran swing_a2sp_mv min swing_a2sp
+set swing_a2sp_mv = "$&swing_a2sp_mv"
+let swing_a2sn = (abs(@m.xsw.xa2sn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xsw.xa2sn.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+meas tran swing_a2sn_mv min swing_a2sn
+set swing_a2sn_mv = "$&swing_a2sn_mv"
+let swing_a2lp = (abs(@m.xsw.xa2lp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsw.xa2lp.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+meas tran swing_a2lp_mv min swing_a2lp
+set swing_a2lp_mv = "$&swing_a2lp_mv"
+let swing_a2ln = (abs(@m.xsw.xa2ln.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsw.xa2ln.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+meas tran swing_a2ln_mv min swing_a2ln
+set swing_a2ln_mv = "$&swing_a2ln_mv"
+let swing_a2cp = (abs(@m.xsw.xa2cp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsw.xa2cp.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+meas tran swing_a2cp_mv min swing_a2cp
+set swing_a2cp_mv = "$&swing_a2cp_mv"
+let swing_a2cn = (abs(@m.xsw.xa2cn.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsw.xa2cn.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+meas tran swing_a2cn_mv min swing_a2cn
+set swing_a2cn_mv = "$&swing_a2cn_mv"
+let swing_a2tp = (abs(@m.xsw.xa2tp.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xsw.xa2tp.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
+meas tran swing_a2tp_mv min swing_a2tp
+set swing_a2tp_mv = "$&swing_a2tp_mv"
+let swing_a2tn = (abs(@m.xsw.xa2tn.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xsw.xa2tn.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
+meas tran swing_a2tn_mv min swing_a2tn
+set swing_a2tn_mv = "$&swing_a2tn_mv"
 
 let gm2_us = $gm2_us
 let gm2_lin_mv = $gm2_lin_mv
@@ -470,29 +533,73 @@ end
 if $swing_i2n_mv lt swing_min_mv
   let swing_min_mv = $swing_i2n_mv
 end
-if $swing_a1r_mv lt swing_min_mv
-  let swing_min_mv = $swing_a1r_mv
 end
-if $swing_a1q_mv lt swing_min_mv
-  let swing_min_mv = $swing_a1q_mv
 end
-if $swing_a1f_mv lt swing_min_mv
-  let swing_min_mv = $swing_a1f_mv
 end
-if $swing_a1t_mv lt swing_min_mv
-  let swing_min_mv = $swing_a1t_mv
 end
-if $swing_a2r_mv lt swing_min_mv
-  let swing_min_mv = $swing_a2r_mv
 end
-if $swing_a2q_mv lt swing_min_mv
-  let swing_min_mv = $swing_a2q_mv
 end
-if $swing_a2f_mv lt swing_min_mv
-  let swing_min_mv = $swing_a2f_mv
 end
-if $swing_a2t_mv lt swing_min_mv
-  let swing_min_mv = $swing_a2t_mv
+end
+if $swing_a1p_mv lt swing_min_mv
+  let swing_min_mv = $swing_a1p_mv
+end
+if $swing_a1n_mv lt swing_min_mv
+  let swing_min_mv = $swing_a1n_mv
+end
+if $swing_a1sp_mv lt swing_min_mv
+  let swing_min_mv = $swing_a1sp_mv
+end
+if $swing_a1sn_mv lt swing_min_mv
+  let swing_min_mv = $swing_a1sn_mv
+end
+if $swing_a1lp_mv lt swing_min_mv
+  let swing_min_mv = $swing_a1lp_mv
+end
+if $swing_a1ln_mv lt swing_min_mv
+  let swing_min_mv = $swing_a1ln_mv
+end
+if $swing_a1cp_mv lt swing_min_mv
+  let swing_min_mv = $swing_a1cp_mv
+end
+if $swing_a1cn_mv lt swing_min_mv
+  let swing_min_mv = $swing_a1cn_mv
+end
+if $swing_a1tp_mv lt swing_min_mv
+  let swing_min_mv = $swing_a1tp_mv
+end
+if $swing_a1tn_mv lt swing_min_mv
+  let swing_min_mv = $swing_a1tn_mv
+end
+if $swing_a2p_mv lt swing_min_mv
+  let swing_min_mv = $swing_a2p_mv
+end
+if $swing_a2n_mv lt swing_min_mv
+  let swing_min_mv = $swing_a2n_mv
+end
+if $swing_a2sp_mv lt swing_min_mv
+  let swing_min_mv = $swing_a2sp_mv
+end
+if $swing_a2sn_mv lt swing_min_mv
+  let swing_min_mv = $swing_a2sn_mv
+end
+if $swing_a2lp_mv lt swing_min_mv
+  let swing_min_mv = $swing_a2lp_mv
+end
+if $swing_a2ln_mv lt swing_min_mv
+  let swing_min_mv = $swing_a2ln_mv
+end
+if $swing_a2cp_mv lt swing_min_mv
+  let swing_min_mv = $swing_a2cp_mv
+end
+if $swing_a2cn_mv lt swing_min_mv
+  let swing_min_mv = $swing_a2cn_mv
+end
+if $swing_a2tp_mv lt swing_min_mv
+  let swing_min_mv = $swing_a2tp_mv
+end
+if $swing_a2tn_mv lt swing_min_mv
+  let swing_min_mv = $swing_a2tn_mv
 end
 let swing_tbp_mv = $swing_tbp_mv
 let swing_tbn_mv = $swing_tbn_mv
@@ -532,15 +639,28 @@ let swing_i2p_mv = $swing_i2p_mv
 print swing_i1p_mv swing_i1n_mv swing_e2s_mv swing_e2r_mv swing_te2_mv swing_d2s_mv swing_d2r_mv swing_i2p_mv
 let swing_i2n_mv = $swing_i2n_mv
 print swing_i2n_mv
-let swing_a1r_mv = $swing_a1r_mv
-let swing_a1q_mv = $swing_a1q_mv
-let swing_a1f_mv = $swing_a1f_mv
-let swing_a1t_mv = $swing_a1t_mv
-let swing_a2r_mv = $swing_a2r_mv
-let swing_a2q_mv = $swing_a2q_mv
-let swing_a2f_mv = $swing_a2f_mv
-let swing_a2t_mv = $swing_a2t_mv
-print swing_a1r_mv swing_a1q_mv swing_a1f_mv swing_a1t_mv swing_a2r_mv swing_a2q_mv swing_a2f_mv swing_a2t_mv
+let swing_a1p_mv = $swing_a1p_mv
+let swing_a1n_mv = $swing_a1n_mv
+let swing_a1sp_mv = $swing_a1sp_mv
+let swing_a1sn_mv = $swing_a1sn_mv
+let swing_a1lp_mv = $swing_a1lp_mv
+let swing_a1ln_mv = $swing_a1ln_mv
+let swing_a1cp_mv = $swing_a1cp_mv
+let swing_a1cn_mv = $swing_a1cn_mv
+let swing_a1tp_mv = $swing_a1tp_mv
+let swing_a1tn_mv = $swing_a1tn_mv
+let swing_a2p_mv = $swing_a2p_mv
+let swing_a2n_mv = $swing_a2n_mv
+let swing_a2sp_mv = $swing_a2sp_mv
+let swing_a2sn_mv = $swing_a2sn_mv
+let swing_a2lp_mv = $swing_a2lp_mv
+let swing_a2ln_mv = $swing_a2ln_mv
+let swing_a2cp_mv = $swing_a2cp_mv
+let swing_a2cn_mv = $swing_a2cn_mv
+let swing_a2tp_mv = $swing_a2tp_mv
+let swing_a2tn_mv = $swing_a2tn_mv
+print swing_a1p_mv swing_a1n_mv swing_a1sp_mv swing_a1sn_mv swing_a1lp_mv swing_a1ln_mv swing_a1cp_mv swing_a1cn_mv swing_a1tp_mv swing_a1tn_mv
+print swing_a2p_mv swing_a2n_mv swing_a2sp_mv swing_a2sn_mv swing_a2lp_mv swing_a2ln_mv swing_a2cp_mv swing_a2cn_mv swing_a2tp_mv swing_a2tn_mv
 let swing430_idd_ua = $swing430_idd_ua
 let swing650_idd_ua = $swing650_idd_ua
 print swing430_idd_ua swing650_idd_ua

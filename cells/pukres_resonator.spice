@@ -13,24 +13,42 @@ xr1p s1p t1 vss sky130_fd_pr__res_high_po w=1.41 l=5.0 ; two 1.43 kOhm halves, G
 xr1n t1 s1n vss sky130_fd_pr__res_high_po w=1.41 l=5.0
 * One tail at the midpoint, so its noise reaches both sides equally and leaves as common mode.
 * Separate tails sent about 20 nV/rtHz each to the input. The price is 0.19 V of DC across each half.
-xt1 t1 tailbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=25 ; 250 uA, with the adaptive tail's 25 uA at rest 137 uA a side
+xt1 t1 tailbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=25 ; 250 uA, 125 uA a side at rest
 
 * gm1 adaptive tail
-* The extra tail current grows with |v1| so that the falling side never starves, which moves
-* the 10 % point of Gm1 from 0.35 V to about 0.8 V. A flipped follower holds a1_sink where the
-* replica on the sensed common mode carries xa1q's current. An input device rising above the
-* common mode drives its resistor into a1_sink, and xa1f and its copy xa1t sink that current.
-* About 0.15 V above its rest common mode the replica leaves saturation and the extra tail
-* turns on in full, which holds node 1 at vdd and node 2 low: the core's operating point
-* lands there at ff_hot. The detector must be made blind to the common mode.
-xa1p vdd n1p a1p_source vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; an eighth of the replica, so the onset is near 0.3 V
-xa1n vdd n1n a1n_source vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xra1p a1p_source a1_sink vss sky130_fd_pr__res_high_po w=0.69 l=14 ; 6.8 kOhm, slope of the extra current, tracks 1/Gm
-xra1n a1n_source a1_sink vss sky130_fd_pr__res_high_po w=0.69 l=14
-xa1r a1_gate cm1 a1_sink vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 ; regular threshold, keeps 0.15 V across it at rest against 0.05 V with lvt
-xa1q a1_gate pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1.9 uA
-xa1f a1_sink a1_gate vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58 ; 2.5 uA at rest
-xa1t t1 a1_gate vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=10 ; ten times xa1f, 25 uA at rest, weak inversion up to 200 uA for headroom
+* The extra tail current grows with |v1| so that the falling side of the pair never starves.
+* A degenerated pair senses v1 alone: the common mode moves neither side's current, and with
+* the inputs near vdd or at ground both sides carry the same current or none. Each side's
+* current is copied into a node that sinks a little more than that side carries at rest, so
+* only the rising side drives its output diode. The diode's degeneration makes its copy grow
+* faster than the diode current, which fits the extra current to the pair's compression.
+xa1p a1p n1p a1p_source vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; weak inversion, 2/gm small beside the degeneration
+xa1n a1n n1n a1n_source vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xra1 a1p_source a1n_source vss sky130_fd_pr__res_high_po w=0.35 l=160 ; 160 kOhm, one side off near 0.8 V, no DC across it
+xa1sp a1p_source nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 5 uA, half an nbias unit
+xa1sn a1n_source nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xa1lp a1p a1p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xa1ln a1n a1n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xa1cp a1p_rect a1p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xa1cn a1n_rect a1n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xa1kp a1p_rect nbias vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=2 ad=0.61 as=0.61 pd=4.78 ps=4.78 ; 5 % above the side's rest current, the knee
+xa1kn a1n_rect nbias vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=2 ad=0.61 as=0.61 pd=4.78 ps=4.78
+xa1dp a1p_rect a1p_rect a1p_degen vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xa1dn a1n_rect a1n_rect a1n_degen vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xra1dp a1p_degen vss vss sky130_fd_pr__res_high_po w=0.35 l=60 ; 60 kOhm, 0.1 to 0.3 V at 2 to 5 uA
+xra1dn a1n_degen vss vss sky130_fd_pr__res_high_po w=0.35 l=60
+xa1tp t1 a1p_rect vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=6 ; 75 uA in all at 0.45 V, 1.5 uA at rest
+xa1tn t1 a1n_rect vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=6
+
+* extra current returned to node 2
+* The drains' common mode gets the extra tail current back from these sources. Left to the
+* CMFB injectors, whose range is 40 uA, a DC offset on node 1 drove the other node's common
+* mode out of range and held the core in a second operating point.
+xa1rp a1_return a1p_rect vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; a sixth of the extra current
+xa1rn a1_return a1n_rect vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xa1rd a1_return a1_return vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xa1op n2p a1_return vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3 ; three times the diode a side, the whole extra current
+xa1on n2n a1_return vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3
 
 * gm2, node 2 to node 1, inverted
 xm2p n1p n2p s2p vss sky130_fd_pr__nfet_01v8_lvt w=300 l=0.5 ad=87 as=87 pd=600.6 ps=600.6 ; as gm1
@@ -40,26 +58,42 @@ xr2n t2 s2n vss sky130_fd_pr__res_high_po w=1.41 l=5.0
 xt2 t2 tailbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=25 ; as gm1
 
 * gm2 adaptive tail, as gm1 on node 2
-xa2p vdd n2p a2p_source vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xa2n vdd n2n a2n_source vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xra2p a2p_source a2_sink vss sky130_fd_pr__res_high_po w=0.69 l=14
-xra2n a2n_source a2_sink vss sky130_fd_pr__res_high_po w=0.69 l=14
-xa2r a2_gate cm2 a2_sink vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8
-xa2q a2_gate pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xa2f a2_sink a2_gate vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xa2t t2 a2_gate vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=10
+xa2p a2p n2p a2p_source vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xa2n a2n n2n a2n_source vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xra2 a2p_source a2n_source vss sky130_fd_pr__res_high_po w=0.35 l=160
+xa2sp a2p_source nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xa2sn a2n_source nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xa2lp a2p a2p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xa2ln a2n a2n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xa2cp a2p_rect a2p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xa2cn a2n_rect a2n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xa2kp a2p_rect nbias vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=2 ad=0.61 as=0.61 pd=4.78 ps=4.78
+xa2kn a2n_rect nbias vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=2 ad=0.61 as=0.61 pd=4.78 ps=4.78
+xa2dp a2p_rect a2p_rect a2p_degen vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xa2dn a2n_rect a2n_rect a2n_degen vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xra2dp a2p_degen vss vss sky130_fd_pr__res_high_po w=0.35 l=60
+xra2dn a2n_degen vss vss sky130_fd_pr__res_high_po w=0.35 l=60
+xa2tp t2 a2p_rect vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=6
+xa2tn t2 a2n_rect vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=6
+
+* extra current returned to node 1, as gm1
+xa2rp a2_return a2p_rect vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xa2rn a2_return a2n_rect vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xa2rd a2_return a2_return vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xa2op n1p a2_return vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3
+xa2on n1n a2_return vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3
 
 * loads, 10 uA units
 * The loads supply 80 to 90 % of what the node sinks, so the CMFB injectors always source
 * 14 to 24 uA a side (ss_cold to ff_hot) and keep their 0 to 40 uA range for the load-to-tail error.
-xl1p n1p pload l1p vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=12 ; 120 uA for 130 uA of gm2 and 10 uA of Q pair, vsd,sat 0.11 V
-xl1n n1n pload l1n vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=12
-xrl1p vdd l1p vss sky130_fd_pr__res_high_po w=0.69 l=39.3 m=12 ; 19 kOhm a unit, 0.19 V of drop leaves the loads saturated with the node 0.33 V up at ss_cold
-xrl1n vdd l1n vss sky130_fd_pr__res_high_po w=0.69 l=39.3 m=12
-xl2p n2p pload l2p vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=11 ; 110 uA for 130 uA of gm1
-xl2n n2n pload l2n vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=11
-xrl2p vdd l2p vss sky130_fd_pr__res_high_po w=0.69 l=39.3 m=11
-xrl2n vdd l2n vss sky130_fd_pr__res_high_po w=0.69 l=39.3 m=11
+xl1p n1p pload l1p vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=11 ; 110 uA for 125 uA of gm2 and 10 uA of Q pair, vsd,sat 0.11 V
+xl1n n1n pload l1n vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=11
+xrl1p vdd l1p vss sky130_fd_pr__res_high_po w=0.69 l=39.3 m=11 ; 19 kOhm a unit, 0.19 V of drop leaves the loads saturated with the node 0.33 V up at ss_cold
+xrl1n vdd l1n vss sky130_fd_pr__res_high_po w=0.69 l=39.3 m=11
+xl2p n2p pload l2p vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=10 ; 100 uA for 125 uA of gm1
+xl2n n2n pload l2n vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=10
+xrl2p vdd l2p vss sky130_fd_pr__res_high_po w=0.69 l=39.3 m=10
+xrl2n vdd l2n vss sky130_fd_pr__res_high_po w=0.69 l=39.3 m=10
 
 * load bias, one degenerated unit on one nbias unit
 xlb pload pload lb vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
