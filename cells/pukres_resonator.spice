@@ -24,7 +24,7 @@ xt1 t1 tailbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.5
 * faster than the diode current, which fits the extra current to the pair's compression.
 xa1p a1p n1p a1p_source vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; weak inversion, 2/gm small beside the degeneration
 xa1n a1n n1n a1n_source vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xra1 a1p_source a1n_source vss sky130_fd_pr__res_high_po w=0.35 l=160 ; 160 kOhm, one side off near 0.8 V, no DC across it
+xra1 a1p_source a1n_source vss sky130_fd_pr__res_high_po w=0.35 l=160 ; 160 kOhm, sets the slope, no DC across it
 xa1sp a1p_source nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 5 uA, half an nbias unit
 xa1sn a1n_source nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xa1lp a1p a1p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -37,7 +37,7 @@ xa1dp a1p_rect a1p_rect a1p_degen vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=
 xa1dn a1n_rect a1n_rect a1n_degen vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xra1dp a1p_degen vss vss sky130_fd_pr__res_high_po w=0.35 l=60 ; 60 kOhm, 0.1 to 0.3 V at 2 to 5 uA
 xra1dn a1n_degen vss vss sky130_fd_pr__res_high_po w=0.35 l=60
-xa1tp t1 a1p_rect vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=6 ; 75 uA in all at 0.45 V, 1.5 uA at rest
+xa1tp t1 a1p_rect vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=6 ; 75 uA in all at 0.45 V at tt, gate pole near 70 MHz
 xa1tn t1 a1n_rect vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=6
 
 * extra current returned to node 2
@@ -84,8 +84,8 @@ xa2op n1p a2_return vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.5
 xa2on n1n a2_return vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3
 
 * loads, 10 uA units
-* The loads supply 80 to 90 % of what the node sinks, so the CMFB injectors always source
-* 14 to 24 uA a side (ss_cold to ff_hot) and keep their 0 to 40 uA range for the load-to-tail error.
+* The loads supply 80 to 90 % of what the node sinks, so the CMFB injectors source 12 to 19 uA
+* a side at rest and keep their 0 to 40 uA range for the load-to-tail error.
 xl1p n1p pload l1p vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=11 ; 110 uA for 125 uA of gm2 and 10 uA of Q pair, vsd,sat 0.11 V
 xl1n n1n pload l1n vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=11
 xrl1p vdd l1p vss sky130_fd_pr__res_high_po w=0.69 l=39.3 m=11 ; 19 kOhm a unit, 0.19 V of drop leaves the loads saturated with the node 0.33 V up at ss_cold
