@@ -32,7 +32,10 @@ vdd_free vdd_free 0 {vdd}
 
 * swing check: both node pairs driven in quadrature at 2 MHz, 0.65 V differential peak each,
 * amplitudes set after the transfers so that the shared bias block is quiet during them
-xsw vdd 0 sw_1p sw_1n sw_2p sw_2n 0 0 0 0 0 nbias_gm pbias_gm pukres_resonator
+* The nodes are held by sources, which also feed the tails, so the current is read in the ground
+* return: in the loop the loads and injectors supply the same average through vdd.
+xsw vdd sw_ground sw_1p sw_1n sw_2p sw_2n 0 0 0 0 0 nbias_gm pbias_gm pukres_resonator
+vsw_ground sw_ground 0 0
 vsw_1p sw_1p 0 sin(1.0 0 2e6 0 0 90)
 vsw_1n sw_1n 0 sin(1.0 0 2e6 0 0 90)
 vsw_2p sw_2p 0 sin(1.0 0 2e6)
@@ -96,6 +99,35 @@ print margin_tqp_mv margin_tqn_mv margin_pref_mv margin_e1s_mv margin_e1r_mv mar
 print margin_i1p_mv margin_i1n_mv margin_e2s_mv margin_e2r_mv margin_te2_mv margin_d2s_mv margin_d2r_mv margin_i2p_mv
 print margin_i2n_mv
 
+* adaptive tails at rest
+
+* adaptive tails at rest: margins, and the extra current of each
+let margin_a1p_mv = (abs(@m.xdut.xreso.xa1p.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xreso.xa1p.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
+let margin_a1n_mv = (abs(@m.xdut.xreso.xa1n.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xreso.xa1n.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
+let margin_a1sp_mv = (abs(@m.xdut.xreso.xa1sp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xreso.xa1sp.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+let margin_a1sn_mv = (abs(@m.xdut.xreso.xa1sn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xreso.xa1sn.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+let margin_a1lp_mv = (abs(@m.xdut.xreso.xa1lp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xreso.xa1lp.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+let margin_a1ln_mv = (abs(@m.xdut.xreso.xa1ln.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xreso.xa1ln.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+let margin_a1cp_mv = (abs(@m.xdut.xreso.xa1cp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xreso.xa1cp.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+let margin_a1cn_mv = (abs(@m.xdut.xreso.xa1cn.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xreso.xa1cn.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+let margin_a1tp_mv = (abs(@m.xdut.xreso.xa1tp.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xreso.xa1tp.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
+let margin_a1tn_mv = (abs(@m.xdut.xreso.xa1tn.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xreso.xa1tn.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
+let margin_a2p_mv = (abs(@m.xdut.xreso.xa2p.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xreso.xa2p.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
+let margin_a2n_mv = (abs(@m.xdut.xreso.xa2n.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xreso.xa2n.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
+let margin_a2sp_mv = (abs(@m.xdut.xreso.xa2sp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xreso.xa2sp.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+let margin_a2sn_mv = (abs(@m.xdut.xreso.xa2sn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xreso.xa2sn.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+let margin_a2lp_mv = (abs(@m.xdut.xreso.xa2lp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xreso.xa2lp.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+let margin_a2ln_mv = (abs(@m.xdut.xreso.xa2ln.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xreso.xa2ln.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+let margin_a2cp_mv = (abs(@m.xdut.xreso.xa2cp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xreso.xa2cp.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+let margin_a2cn_mv = (abs(@m.xdut.xreso.xa2cn.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xreso.xa2cn.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+let margin_a2tp_mv = (abs(@m.xdut.xreso.xa2tp.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xreso.xa2tp.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
+let margin_a2tn_mv = (abs(@m.xdut.xreso.xa2tn.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xreso.xa2tn.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
+print margin_a1p_mv margin_a1n_mv margin_a1sp_mv margin_a1sn_mv margin_a1lp_mv margin_a1ln_mv margin_a1cp_mv margin_a1cn_mv margin_a1tp_mv margin_a1tn_mv
+print margin_a2p_mv margin_a2n_mv margin_a2sp_mv margin_a2sn_mv margin_a2lp_mv margin_a2ln_mv margin_a2cp_mv margin_a2cn_mv margin_a2tp_mv margin_a2tn_mv
+let adapt1_ua = (@m.xdut.xreso.xa1tp.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xreso.xa1tn.msky130_fd_pr__nfet_01v8_lvt[id]) * 1e6
+let adapt2_ua = (@m.xdut.xreso.xa2tp.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xreso.xa2tn.msky130_fd_pr__nfet_01v8_lvt[id]) * 1e6
+print adapt1_ua adapt2_ua
+
 * gate-source voltages of a gm1 pair device and a load unit, the headroom a stacked
 * NMOS and PMOS cell would need
 let pair_vgs_v = @m.xdut.xreso.xm1p.msky130_fd_pr__nfet_01v8_lvt[vgs]
@@ -105,6 +137,9 @@ print pair_vgs_v load_vsg_v
 * supply current of the resonator alone
 let idd_ua = -i(vdd_free) * 1e6
 print idd_ua
+let free_node1_cm_v = (v(free_1p) + v(free_1n)) / 2
+let free_node2_cm_v = (v(free_2p) + v(free_2n)) / 2
+print free_node1_cm_v free_node2_cm_v
 
 * gm2 transfer, node 2 from -1.0 V to 1.0 V differential
 tran 0.2u 100u
@@ -193,12 +228,47 @@ save @m.xsw.xd2s.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xsw.xd2s.msky130_fd_pr__pf
 save @m.xsw.xd2r.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xsw.xd2r.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 save @m.xsw.xi2p.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xsw.xi2p.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 save @m.xsw.xi2n.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xsw.xi2n.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xsw.xa1p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xsw.xa1p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xsw.xa1n.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xsw.xa1n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xsw.xa1sp.msky130_fd_pr__nfet_01v8[vds] @m.xsw.xa1sp.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xsw.xa1sn.msky130_fd_pr__nfet_01v8[vds] @m.xsw.xa1sn.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xsw.xa1lp.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xsw.xa1lp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xsw.xa1ln.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xsw.xa1ln.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xsw.xa1cp.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xsw.xa1cp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xsw.xa1cn.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xsw.xa1cn.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xsw.xa1tp.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xsw.xa1tp.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xsw.xa1tn.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xsw.xa1tn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xsw.xa2p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xsw.xa2p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xsw.xa2n.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xsw.xa2n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xsw.xa2sp.msky130_fd_pr__nfet_01v8[vds] @m.xsw.xa2sp.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xsw.xa2sn.msky130_fd_pr__nfet_01v8[vds] @m.xsw.xa2sn.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xsw.xa2lp.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xsw.xa2lp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xsw.xa2ln.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xsw.xa2ln.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xsw.xa2cp.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xsw.xa2cp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xsw.xa2cn.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xsw.xa2cn.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xsw.xa2tp.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xsw.xa2tp.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xsw.xa2tn.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xsw.xa2tn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save i(vsw_ground)
+
+* average current at the loop's 0.43 V peak swing
+alter @vsw_1p[sin] = [ $node1_cm 0.215 2e6 0 0 90 ]
+alter @vsw_1n[sin] = [ $node1_cm -0.215 2e6 0 0 90 ]
+alter @vsw_2p[sin] = [ $node2_cm 0.215 2e6 ]
+alter @vsw_2n[sin] = [ $node2_cm -0.215 2e6 ]
+tran 2n 2u 1u
+meas tran swing430_idd avg i(vsw_ground) from=1u to=2u
+let swing430_idd_ua = swing430_idd * 1e6
+set swing430_idd_ua = "$&swing430_idd_ua"
+
 * the swing check runs about the core's node common modes
 alter @vsw_1p[sin] = [ $node1_cm 0.325 2e6 0 0 90 ]
 alter @vsw_1n[sin] = [ $node1_cm -0.325 2e6 0 0 90 ]
 alter @vsw_2p[sin] = [ $node2_cm 0.325 2e6 ]
 alter @vsw_2n[sin] = [ $node2_cm -0.325 2e6 ]
 tran 2n 2u 1u
+meas tran swing650_idd avg i(vsw_ground) from=1u to=2u
+let swing650_idd_ua = swing650_idd * 1e6
+set swing650_idd_ua = "$&swing650_idd_ua"
 let swing_tbp = (abs(@m.xsw.xtbp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xsw.xtbp.msky130_fd_pr__pfet_01v8[vdsat])) * 1000
 meas tran swing_tbp_mv min swing_tbp
 set swing_tbp_mv = "$&swing_tbp_mv"
@@ -298,6 +368,66 @@ set swing_i2p_mv = "$&swing_i2p_mv"
 let swing_i2n = (abs(@m.xsw.xi2n.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsw.xi2n.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
 meas tran swing_i2n_mv min swing_i2n
 set swing_i2n_mv = "$&swing_i2n_mv"
+let swing_a1p = (abs(@m.xsw.xa1p.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xsw.xa1p.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
+meas tran swing_a1p_mv min swing_a1p
+set swing_a1p_mv = "$&swing_a1p_mv"
+let swing_a1n = (abs(@m.xsw.xa1n.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xsw.xa1n.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
+meas tran swing_a1n_mv min swing_a1n
+set swing_a1n_mv = "$&swing_a1n_mv"
+let swing_a1sp = (abs(@m.xsw.xa1sp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xsw.xa1sp.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+meas tran swing_a1sp_mv min swing_a1sp
+set swing_a1sp_mv = "$&swing_a1sp_mv"
+let swing_a1sn = (abs(@m.xsw.xa1sn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xsw.xa1sn.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+meas tran swing_a1sn_mv min swing_a1sn
+set swing_a1sn_mv = "$&swing_a1sn_mv"
+let swing_a1lp = (abs(@m.xsw.xa1lp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsw.xa1lp.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+meas tran swing_a1lp_mv min swing_a1lp
+set swing_a1lp_mv = "$&swing_a1lp_mv"
+let swing_a1ln = (abs(@m.xsw.xa1ln.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsw.xa1ln.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+meas tran swing_a1ln_mv min swing_a1ln
+set swing_a1ln_mv = "$&swing_a1ln_mv"
+let swing_a1cp = (abs(@m.xsw.xa1cp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsw.xa1cp.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+meas tran swing_a1cp_mv min swing_a1cp
+set swing_a1cp_mv = "$&swing_a1cp_mv"
+let swing_a1cn = (abs(@m.xsw.xa1cn.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsw.xa1cn.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+meas tran swing_a1cn_mv min swing_a1cn
+set swing_a1cn_mv = "$&swing_a1cn_mv"
+let swing_a1tp = (abs(@m.xsw.xa1tp.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xsw.xa1tp.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
+meas tran swing_a1tp_mv min swing_a1tp
+set swing_a1tp_mv = "$&swing_a1tp_mv"
+let swing_a1tn = (abs(@m.xsw.xa1tn.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xsw.xa1tn.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
+meas tran swing_a1tn_mv min swing_a1tn
+set swing_a1tn_mv = "$&swing_a1tn_mv"
+let swing_a2p = (abs(@m.xsw.xa2p.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xsw.xa2p.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
+meas tran swing_a2p_mv min swing_a2p
+set swing_a2p_mv = "$&swing_a2p_mv"
+let swing_a2n = (abs(@m.xsw.xa2n.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xsw.xa2n.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
+meas tran swing_a2n_mv min swing_a2n
+set swing_a2n_mv = "$&swing_a2n_mv"
+let swing_a2sp = (abs(@m.xsw.xa2sp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xsw.xa2sp.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+meas tran swing_a2sp_mv min swing_a2sp
+set swing_a2sp_mv = "$&swing_a2sp_mv"
+let swing_a2sn = (abs(@m.xsw.xa2sn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xsw.xa2sn.msky130_fd_pr__nfet_01v8[vdsat])) * 1000
+meas tran swing_a2sn_mv min swing_a2sn
+set swing_a2sn_mv = "$&swing_a2sn_mv"
+let swing_a2lp = (abs(@m.xsw.xa2lp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsw.xa2lp.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+meas tran swing_a2lp_mv min swing_a2lp
+set swing_a2lp_mv = "$&swing_a2lp_mv"
+let swing_a2ln = (abs(@m.xsw.xa2ln.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsw.xa2ln.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+meas tran swing_a2ln_mv min swing_a2ln
+set swing_a2ln_mv = "$&swing_a2ln_mv"
+let swing_a2cp = (abs(@m.xsw.xa2cp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsw.xa2cp.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+meas tran swing_a2cp_mv min swing_a2cp
+set swing_a2cp_mv = "$&swing_a2cp_mv"
+let swing_a2cn = (abs(@m.xsw.xa2cn.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsw.xa2cn.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+meas tran swing_a2cn_mv min swing_a2cn
+set swing_a2cn_mv = "$&swing_a2cn_mv"
+let swing_a2tp = (abs(@m.xsw.xa2tp.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xsw.xa2tp.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
+meas tran swing_a2tp_mv min swing_a2tp
+set swing_a2tp_mv = "$&swing_a2tp_mv"
+let swing_a2tn = (abs(@m.xsw.xa2tn.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xsw.xa2tn.msky130_fd_pr__nfet_01v8_lvt[vdsat])) * 1000
+meas tran swing_a2tn_mv min swing_a2tn
+set swing_a2tn_mv = "$&swing_a2tn_mv"
 
 let gm2_us = $gm2_us
 let gm2_lin_mv = $gm2_lin_mv
@@ -403,6 +533,74 @@ end
 if $swing_i2n_mv lt swing_min_mv
   let swing_min_mv = $swing_i2n_mv
 end
+end
+end
+end
+end
+end
+end
+end
+end
+if $swing_a1p_mv lt swing_min_mv
+  let swing_min_mv = $swing_a1p_mv
+end
+if $swing_a1n_mv lt swing_min_mv
+  let swing_min_mv = $swing_a1n_mv
+end
+if $swing_a1sp_mv lt swing_min_mv
+  let swing_min_mv = $swing_a1sp_mv
+end
+if $swing_a1sn_mv lt swing_min_mv
+  let swing_min_mv = $swing_a1sn_mv
+end
+if $swing_a1lp_mv lt swing_min_mv
+  let swing_min_mv = $swing_a1lp_mv
+end
+if $swing_a1ln_mv lt swing_min_mv
+  let swing_min_mv = $swing_a1ln_mv
+end
+if $swing_a1cp_mv lt swing_min_mv
+  let swing_min_mv = $swing_a1cp_mv
+end
+if $swing_a1cn_mv lt swing_min_mv
+  let swing_min_mv = $swing_a1cn_mv
+end
+if $swing_a1tp_mv lt swing_min_mv
+  let swing_min_mv = $swing_a1tp_mv
+end
+if $swing_a1tn_mv lt swing_min_mv
+  let swing_min_mv = $swing_a1tn_mv
+end
+if $swing_a2p_mv lt swing_min_mv
+  let swing_min_mv = $swing_a2p_mv
+end
+if $swing_a2n_mv lt swing_min_mv
+  let swing_min_mv = $swing_a2n_mv
+end
+if $swing_a2sp_mv lt swing_min_mv
+  let swing_min_mv = $swing_a2sp_mv
+end
+if $swing_a2sn_mv lt swing_min_mv
+  let swing_min_mv = $swing_a2sn_mv
+end
+if $swing_a2lp_mv lt swing_min_mv
+  let swing_min_mv = $swing_a2lp_mv
+end
+if $swing_a2ln_mv lt swing_min_mv
+  let swing_min_mv = $swing_a2ln_mv
+end
+if $swing_a2cp_mv lt swing_min_mv
+  let swing_min_mv = $swing_a2cp_mv
+end
+if $swing_a2cn_mv lt swing_min_mv
+  let swing_min_mv = $swing_a2cn_mv
+end
+if $swing_a2tp_mv lt swing_min_mv
+  let swing_min_mv = $swing_a2tp_mv
+end
+if $swing_a2tn_mv lt swing_min_mv
+  let swing_min_mv = $swing_a2tn_mv
+end
 let swing_tbp_mv = $swing_tbp_mv
 let swing_tbn_mv = $swing_tbn_mv
 let swing_m1p_mv = $swing_m1p_mv
@@ -441,6 +639,31 @@ let swing_i2p_mv = $swing_i2p_mv
 print swing_i1p_mv swing_i1n_mv swing_e2s_mv swing_e2r_mv swing_te2_mv swing_d2s_mv swing_d2r_mv swing_i2p_mv
 let swing_i2n_mv = $swing_i2n_mv
 print swing_i2n_mv
+let swing_a1p_mv = $swing_a1p_mv
+let swing_a1n_mv = $swing_a1n_mv
+let swing_a1sp_mv = $swing_a1sp_mv
+let swing_a1sn_mv = $swing_a1sn_mv
+let swing_a1lp_mv = $swing_a1lp_mv
+let swing_a1ln_mv = $swing_a1ln_mv
+let swing_a1cp_mv = $swing_a1cp_mv
+let swing_a1cn_mv = $swing_a1cn_mv
+let swing_a1tp_mv = $swing_a1tp_mv
+let swing_a1tn_mv = $swing_a1tn_mv
+let swing_a2p_mv = $swing_a2p_mv
+let swing_a2n_mv = $swing_a2n_mv
+let swing_a2sp_mv = $swing_a2sp_mv
+let swing_a2sn_mv = $swing_a2sn_mv
+let swing_a2lp_mv = $swing_a2lp_mv
+let swing_a2ln_mv = $swing_a2ln_mv
+let swing_a2cp_mv = $swing_a2cp_mv
+let swing_a2cn_mv = $swing_a2cn_mv
+let swing_a2tp_mv = $swing_a2tp_mv
+let swing_a2tn_mv = $swing_a2tn_mv
+print swing_a1p_mv swing_a1n_mv swing_a1sp_mv swing_a1sn_mv swing_a1lp_mv swing_a1ln_mv swing_a1cp_mv swing_a1cn_mv swing_a1tp_mv swing_a1tn_mv
+print swing_a2p_mv swing_a2n_mv swing_a2sp_mv swing_a2sn_mv swing_a2lp_mv swing_a2ln_mv swing_a2cp_mv swing_a2cn_mv swing_a2tp_mv swing_a2tn_mv
+let swing430_idd_ua = $swing430_idd_ua
+let swing650_idd_ua = $swing650_idd_ua
+print swing430_idd_ua swing650_idd_ua
 print swing_min_mv
 .endc
 
