@@ -26,6 +26,13 @@ vgm1_cm gm1_cm 0 1.0
 vgm1_1p gm1_1p gm1_cm pwl(0 -0.5 100u 0.5)
 egm1_1n gm1_1n gm1_cm gm1_1p gm1_cm -1
 
+* node 1's own current at Q code 16, near the trimmed codes, from the same ramp
+xq16 vdd 0 q16_1p q16_1n q16_2p q16_2n vdd 0 0 0 0 nbias_gm pbias_gm pukres_resonator
+vq16_2p q16_2p 0 1.0
+vq16_2n q16_2n 0 1.0
+vq16_1p q16_1p gm1_cm pwl(0 -0.5 100u 0.5)
+eq16_1n q16_1n gm1_cm q16_1p gm1_cm -1
+
 * supply current: nodes free, Q code 0, a supply of its own
 xfree vdd_free 0 free_1p free_1n free_2p free_2n 0 0 0 0 0 nbias_gm pbias_gm pukres_resonator
 vdd_free vdd_free 0 {vdd}
@@ -190,7 +197,7 @@ if -vq_low lt vq_high
 end
 set q31_g_us = "$&q31_g_us"
 set q31_lin_mv = "$&q31_lin_mv"
-let inode1 = -inode
+let inode1 = -(i(vq16_1p) - i(eq16_1n)) / 2
 wrdata gm1_transfer.txt vd iout
 wrdata node1_transfer.txt vd inode1
 

@@ -85,7 +85,7 @@ def main():
         ("linear", []),
         ("gm2 as measured", ["--transfer2", gm2]),
         ("gm1 as measured", ["--transfer1", gm1]),
-        ("node 1 at Q code 31 as measured", ["--node1", node1]),
+        ("node 1 at Q code 16 as measured", ["--node1", node1]),
         (f"DAC rise against fall ({isi * 1e6:.1f} ppm)", [f"--dac-isi={isi}"]),
         ("gm1 and gm2 as measured", ["--transfer1", gm1, "--transfer2", gm2]),
         ("all of them", ["--transfer1", gm1, "--transfer2", gm2, "--node1", node1, f"--dac-isi={isi}"]),

@@ -13,3 +13,13 @@ Fix, within the supply row: the pairs are W=300 L=0.5 lvt devices (the gate area
 Each side of gm1 and gm2 got a sense follower (lvt W=10 L=1 at 5 uA from half a load unit) whose source follows the input at constant current, and a PMOS gain stage (lvt W=20 L=0.5, 2.5 uA sink) that drives the main device's gate, so that the main device's gate-source voltage leaves the transfer. The degeneration halves went to 1.71 kOhm, since the pair's 1/gm no longer counts, and the resistors' share of 1/Gm rose from 72 to 86 %. In a scratch deck that reproduces the resonator bench's transfer (350 mV at tt on the old cell), with no Miller capacitor, the transfer was straight within about 2 % up to a hard knee where the falling side's 124 uA runs out: the 10 % point was 466, 444 and 510 mV at tt, ss_cold and ff_hot. The sizing loop with that tt transfer gave 54.1 to 58.5 dB over three tones, as a linear cell does.
 
 It was not kept. Compensated with 0.8 pF Miller capacitors, the local loops had 50 to 86 degrees of margin with the nodes free, but oscillated with the nodes held as in the bench (-53 degrees). The closed local loop added 9 to 19 degrees of phase to Gm at 2 MHz, far beyond the one or two degrees that the Q code can take up, and the sense devices doubled gm2's differential output noise current at 2 MHz (3.5 to 7.5 pA/rtHz at tt, 4.0 to 12.7 at ff_hot). The cell stayed in a scratch clone and is not in the tree.
+
+## Third attempt: a cross-coupled cancelling pair
+
+Following the linearized transconductor that combines cross coupling and source degeneration (Thandri, Design of RF/IF Analog to Digital Converters for Software Radio Communication Receivers, section 5.4.1), each transconductor got a small pair with its drains crossed (lvt W=10 L=0.5, 21 kOhm res_high_po halves, 5 uA tail) that subtracts about 12 uS and compresses early, with the main halves at 1.36 kOhm, one more tail unit and one more load unit a side. The 10 % point moved from 350 to 388 mV at tt (375 at ss_cold, 392 at ff_hot) and the third harmonic at 0.43 V fell by 3.5 dB, but the incremental Gm was still down 15 to 18 % at 0.43 V, since at 112 uA of signal out of 145 uA a side the main pair's 1/gm has about tripled and a cancelling pair large enough to offset that needs more tail than the supply row leaves. It cost 31 uA at tt, and the node-1 loads fell 19 mV short of saturation in the bench's 0.65 V swing check at ss_cold. It was not kept; the cell stayed in a scratch clone.
+
+## Fourth attempt: an adaptive tail (kept)
+
+Class A runs out because each side's swing is bounded by its share of a fixed tail. The midpoint tail now grows with the input instead. For a weak-inversion pair with side currents I0 + D + i and I0 + D - i, the two 1/gm terms keep their rest value when D = (sqrt(I0^2 + 4 i^2) - I0)/2, which grows like i^2/I0 at first and like |i| later. A small degenerated NMOS pair senses the input (lvt W=4 L=1, 160 kOhm res_high_po between its sources, 5 uA a side), PMOS diodes copy each side's current into a node that sinks 5 % more than that side carries at rest, so only the rising side drives a degenerated NMOS diode, and six copies of that diode add current at the midpoint. The extra current enters at the midpoint, so its noise is common mode, and the same current is mirrored back onto the outputs' node, half a side, so that the CMFB injectors do not have to supply it. The rest tail went from 280 to 250 uA and the loads one unit down, which pays for the extra current.
+
+The resonator bench (`signoff sim signoff/pukres.toml resonator --corner tt,ss_cold,ff_hot --schematic`) reads Gm of 247.0, 228.1 and 273.2 uS, the incremental Gm within -1.9 to +1.7 % up to 0.45 V at the three corners, and the 10 % point at 639, 589 and 667 mV against 350, 341 and 355 mV before. The review's 0.65 V is therefore met at ff_hot only, but the flatness that the SNDR budget asks for (resonator-sndr-budget.md) is met at every corner. The sizing loop with those transfers gives 54.3 to 57.8 dB at tt, 52.8 to 59.2 dB at ss_cold and 47.7 to 56.2 dB at ff_hot over the three tones, against 43.8 to 47.6, 42.2 to 46.3 and 43.1 to 46.3 dB before. The tone bench at tt on the schematic read 0.074 dB of tone error and 0.874 mA of supply, and the noise bench at tt 36.2 nV/rtHz against 35.6 before.
