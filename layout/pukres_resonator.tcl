@@ -32,11 +32,15 @@ proc devcell {name gen params {chain 0}} {
     set contacts {}
     set layer ""
     set bb {1e9 1e9 -1e9 -1e9}
+
+    # Magic writes a cell on the coarsest grid it fits, 10 nm a unit unless magscale says finer
+    set unit 0.01
     set f [open $scratch/$cell.mag]
     foreach line [split [read $f] \n] {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> num den]} { set unit [expr {0.01 * $num / $den}] }
         if {[regexp {^<< (\S+) >>} $line -> layer]} continue
         if {![regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} continue
-        foreach v {x1 y1 x2 y2} { set $v [expr {[set $v] * 0.005}] }
+        foreach v {x1 y1 x2 y2} { set $v [expr {[set $v] * $unit}] }
         if {$layer eq "checkpaint"} continue
         set bb [list [expr {min([lindex $bb 0], $x1)}] [expr {min([lindex $bb 1], $y1)}] \
                     [expr {max([lindex $bb 2], $x2)}] [expr {max([lindex $bb 3], $y2)}]]
@@ -121,7 +125,8 @@ proc chain {name w total {seg 27.2} {trim 0}} {
 }
 
 set gm    [mos gm nfet_01v8_lvt 30 0.5 1]
-set tail  [mos tail nfet_01v8 16 2 28]
+set taill [mos taill nfet_01v8 16 2 23]
+set tailr [mos tailr nfet_01v8 16 2 27]
 set tdum  [mos tdum nfet_01v8 16 2 1]
 set tq    [mos tq nfet_01v8 8 2 4]
 set tb    [mos tb nfet_01v8 8 2 2]
@@ -135,6 +140,17 @@ set load  [mos load pfet_01v8_lvt 40 2 1]
 set p8    [mos p8 pfet_01v8 8 2 1]
 set dp    [mos d pfet_01v8_lvt 2 1 1]
 set ip    [mos i pfet_01v8_lvt 8 1 1]
+
+# adaptive tails
+set sense [mos sense nfet_01v8_lvt 2 1 1]
+set sink  [mos sink nfet_01v8 1 2 4]
+set sdum  [mos sdum nfet_01v8 1 2 1]
+set knee  [mos knee nfet_01v8 1.05 2 4]
+set kdum  [mos kdum nfet_01v8 1.05 2 1]
+set small [mos small nfet_01v8_lvt 1 0.35 1]
+set copy  [mos copy nfet_01v8_lvt 1 0.35 6]
+set mirror [mos mirror pfet_01v8_lvt 4 1 1]
+set ret   [mos ret pfet_01v8_lvt 2 0.5 1]
 
 set rdeg  [res rdeg 1.41 5 1]
 set rl1   [res rl1 0.69 39.3 1]
@@ -150,6 +166,8 @@ set rref  [chain rref 0.69 219.5 40 1]
 set r20   [res r20 0.35 20 1]
 set r5    [res r5 0.35 5 1]
 set r4    [res r4 0.35 4 1]
+set rsense [chain rsense 0.35 160 26.7 1]
+set rdiode [chain rdiode 0.35 60 20 1]
 
 # rows
 
@@ -358,18 +376,66 @@ foreach k {1 2} {
     lappend units [list $en cm$k [list e${k}s e${k}s_source]] [list $en vref [list cmctl$k e${k}r_source]]
 }
 lappend units [list $en vss vss]
+
+# adaptive-tail detectors: the pair interdigitated in halves, its sinks as ABBA fingers of one
+# cell, then the degenerated diodes and the resistors, drawn upside down so every pin of the
+# sources and of the degeneration lands on the tracks below
+foreach k {1 2} {
+    set dsense [list $sense vss vss]
+    lappend units [list $sense vss vss 1.0]
+    set i 0
+    foreach who {p n n p} {
+        lappend units [list $sense n$k$who [list a$k$who a$k${who}_source] "" [expr {$i % 2}]]
+        incr i
+    }
+    lappend units [list $sense vss vss 1.0]
+    lappend units [list $sdum vss vss] [list $sink nbias [list a${k}p_source vss a${k}n_source vss a${k}p_source]] [list $sdum vss vss 1.0]
+    lappend units [list $small vss vss]
+    foreach who {p n} {
+        lappend units [list $small a$k${who}_rect [list a$k${who}_rect a$k${who}_degen]]
+    }
+    lappend units [list $small vss vss 1.0]
+    lappend units [list $rsense [list a${k}p_source a${k}n_source] {} 1.0 v]
+    foreach who {p n} {
+        lappend units [list $rdiode a$k${who}_degen vss 1.0 v]
+    }
+}
 lassign [row n $y $x0 $units 10.0 {{n1p vss n1n t1 n2p t2 n2n nbias} {s1p n2n n2p s1n s2p n1p n1n s2n sqp vss sqn}}] y
 
-# tails: two mirrored halves of t1 and t2 drains, so the whole array is common centroid
-proc tailcols {pattern} {
-    set cols vss
-    foreach who $pattern { lappend cols $who vss }
+# tails: t1 and t2 drains alternate, so the fingers run t1 t2 t2 t1 t1 and each tail has a
+# single finger at one end. With 25 fingers a tail the centroids meet only if one finger
+# place is left empty, so the array is split there into two cells one finger pitch apart.
+proc tailcols {first last} {
+    set cols {}
+    for {set i $first} {$i <= $last} {incr i} {
+        if {$i > $first || $first > 0} { lappend cols vss }
+        lappend cols [expr {$i % 2 ? "t2" : "t1"}]
+    }
+    if {$first == 0} { lappend cols vss }
     return $cols
 }
+set left [lindex $pins($taill) 1]
+set right [lindex $pins($tailr) 1]
+set pitch_tail [expr {[lindex $left 1 0] - [lindex $left 0 0]}]
+set hole [expr {$pitch_tail - ([lindex $bbox($taill) 2] - [lindex $left end 0]) - ([lindex $right 0 0] - [lindex $bbox($tailr) 0])}]
 set dt [list $tdum vss vss]
 set dt8 [list $tdum8 vss vss]
-set units [list $dt [list $tail tailbias [tailcols [abba t1 t2 7]]] [list $tail tailbias [tailcols [abba t2 t1 7]]] $dt]
+set units [list $dt [list $taill tailbias [tailcols 0 11] $hole] [list $tailr tailbias [tailcols 12 25]] $dt]
 lappend units $dt8 [list $tq tailbias {vss sqp vss sqn vss}] [list $tb taildiode {vss taildiode vss}] $dt8
+
+# adaptive-tail knees as ABBA fingers of one cell, then the tail copies and the return sinks,
+# each pair in one orientation
+foreach k {1 2} {
+    lappend units [list $kdum vss vss 1.0] [list $knee nbias [list a${k}p_rect vss a${k}n_rect vss a${k}p_rect]] [list $kdum vss vss 1.0]
+    lappend units [list $small vss vss]
+    foreach who {p n} {
+        lappend units [list $copy a$k${who}_rect [list vss t$k vss t$k vss t$k vss]]
+    }
+    foreach who {p n} {
+        lappend units [list $small a$k${who}_rect [list a${k}_return vss]]
+    }
+    lappend units [list $small vss vss 1.0]
+}
 lassign [row n $y $x0 $units 10.0 {{} {vss t1 t2 sqp taildiode sqn}}] y
 
 # Q resistors, binary weighted from one segment between end dummies, then the CMFB sense,
@@ -404,7 +470,7 @@ foreach k {1 2} {
 # load source resistors, interleaved as the loads are, between end dummies
 proc rl {node who} { global rl1; list $rl1 vdd l$node$who 0.6 }
 set drl [list $rl1 vss vss 0.6]
-lappend units $drl {*}[lmap who [abba p n 12] {rl 1 $who}] {*}[lmap who [abba p n 11] {rl 2 $who}] [list $rl1 vdd lb 0.6] $drl
+lappend units $drl {*}[lmap who [abba p n 11] {rl 1 $who}] {*}[lmap who [abba p n 10] {rl 2 $who}] [list $rl1 vdd lb 0.6] $drl
 
 # sqp and sqn apart, with a quiet track between them on every row
 set above {q4 q3a q3b q2a q2b q1a q1b q0a q0b vss n1p cm1 n1n vdd n2p cm2 n2n taildiode sqp tailbias sqn}
@@ -428,8 +494,26 @@ lappend units [list $ip vdd vdd] tap
 proc load1 {who} { global load; list $load pload [list n1$who l1$who] }
 proc load2 {who} { global load; list $load pload [list n2$who l2$who] }
 set dl [list $load vdd vdd]
-lappend units $dl {*}[abbarow p n 12 load1] $dl tap $dl {*}[abbarow p n 11 load2] [list $load pload {pload lb}] $dl
+lappend units $dl {*}[abbarow p n 11 load1] $dl tap $dl {*}[abbarow p n 10 load2] [list $load pload {pload lb}] $dl
 lassign [row p $y $x0 $units 16.0 {{} {l1p n1p n1n l1n l2p n2p n2n l2n}}] y
+
+# adaptive-tail PMOS row: diode loads between their copies, then the return diode at the centre
+# of its outputs, placed so the two outputs share one centroid
+set units {}
+foreach k {1 2} other {2 1} {
+    set dmirror [list $mirror vdd vdd]
+    lappend units $dmirror
+    lappend units [list $mirror a${k}p [list a${k}p_rect vdd]] [list $mirror a${k}p [list a${k}p vdd]]
+    lappend units [list $mirror a${k}n [list a${k}n vdd]] [list $mirror a${k}n [list a${k}n_rect vdd]] $dmirror
+    lappend units [list $ret vdd vdd 1.0]
+    foreach who {p n n r p p n} {
+        set drain [expr {$who eq "r" ? "a${k}_return" : "n$other$who"}]
+        lappend units [list $ret a${k}_return [list $drain vdd]]
+    }
+    lappend units [list $ret vdd vdd 1.0]
+}
+set order {n1p vdd n1n a2_return a2p a2n a2p_rect a2n_rect a1p_rect a1n_rect a1p a1n n2p a1_return n2n}
+lassign [row p $y $x0 $units 10.0 [list {} $order]] y
 
 foreach t $taps {
     lassign $t kind net ty tx1 tx2
