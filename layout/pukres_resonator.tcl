@@ -142,10 +142,10 @@ set dp    [mos d pfet_01v8_lvt 2 1 1]
 set ip    [mos i pfet_01v8_lvt 8 1 1]
 
 # adaptive tails
-set sense [mos sense nfet_01v8_lvt 2 1 1]
-set sink  [mos sink nfet_01v8 1 2 4]
+set sense [mos sense nfet_01v8_lvt 2 1 1] ; # halves of the W=4 detector
+set sink  [mos sink nfet_01v8 1 2 4] ; # both W=2 sinks, two fingers each
 set sdum  [mos sdum nfet_01v8 1 2 1]
-set knee  [mos knee nfet_01v8 1.05 2 4]
+set knee  [mos knee nfet_01v8 1.05 2 4] ; # both W=2.1 knees, two fingers each
 set kdum  [mos kdum nfet_01v8 1.05 2 1]
 set small [mos small nfet_01v8_lvt 1 0.35 1]
 set copy  [mos copy nfet_01v8_lvt 1 0.35 6]
@@ -378,11 +378,23 @@ foreach k {1 2} {
 lappend units [list $en vss vss]
 
 # adaptive-tail detectors: the pair interdigitated in halves, its sinks as ABBA fingers of one
-# cell, then the degenerated diodes and the resistors, drawn upside down so every pin of the
-# sources and of the degeneration lands on the tracks below
+# cell, then the resistors, drawn upside down so every pin of the sources and of the
+# degeneration lands on the tracks below. gm2's diodes go to the resistor row, which keeps
+# this row within the width of the loads.
+proc diodes {k} {
+    global small rdiode
+    set units [list [list $small vss vss]]
+    foreach who {p n} {
+        lappend units [list $small a$k${who}_rect [list a$k${who}_rect a$k${who}_degen]]
+    }
+    lappend units [list $small vss vss 1.0]
+    foreach who {p n} {
+        lappend units [list $rdiode a$k${who}_degen vss 1.0 v]
+    }
+    return $units
+}
 foreach k {1 2} {
-    set dsense [list $sense vss vss]
-    lappend units [list $sense vss vss 1.0]
+    lappend units [list $sense vss vss]
     set i 0
     foreach who {p n n p} {
         lappend units [list $sense n$k$who [list a$k$who a$k${who}_source] "" [expr {$i % 2}]]
@@ -390,16 +402,9 @@ foreach k {1 2} {
     }
     lappend units [list $sense vss vss 1.0]
     lappend units [list $sdum vss vss] [list $sink nbias [list a${k}p_source vss a${k}n_source vss a${k}p_source]] [list $sdum vss vss 1.0]
-    lappend units [list $small vss vss]
-    foreach who {p n} {
-        lappend units [list $small a$k${who}_rect [list a$k${who}_rect a$k${who}_degen]]
-    }
-    lappend units [list $small vss vss 1.0]
     lappend units [list $rsense [list a${k}p_source a${k}n_source] {} 1.0 v]
-    foreach who {p n} {
-        lappend units [list $rdiode a$k${who}_degen vss 1.0 v]
-    }
 }
+lappend units {*}[diodes 1]
 lassign [row n $y $x0 $units 10.0 {{n1p vss n1n t1 n2p t2 n2n nbias} {s1p n2n n2p s1n s2p n1p n1n s2n sqp vss sqn}}] y
 
 # tails: t1 and t2 drains alternate, so the fingers run t1 t2 t2 t1 t1 and each tail has a
@@ -471,6 +476,7 @@ foreach k {1 2} {
 proc rl {node who} { global rl1; list $rl1 vdd l$node$who 0.6 }
 set drl [list $rl1 vss vss 0.6]
 lappend units $drl {*}[lmap who [abba p n 11] {rl 1 $who}] {*}[lmap who [abba p n 10] {rl 2 $who}] [list $rl1 vdd lb 0.6] $drl
+lappend units tap {*}[diodes 2] tap
 
 # sqp and sqn apart, with a quiet track between them on every row
 set above {q4 q3a q3b q2a q2b q1a q1b q0a q0b vss n1p cm1 n1n vdd n2p cm2 n2n taildiode sqp tailbias sqn}
@@ -498,7 +504,8 @@ lappend units $dl {*}[abbarow p n 11 load1] $dl tap $dl {*}[abbarow p n 10 load2
 lassign [row p $y $x0 $units 16.0 {{} {l1p n1p n1n l1n l2p n2p n2n l2n}}] y
 
 # adaptive-tail PMOS row: diode loads between their copies, then the return diode at the centre
-# of its outputs, placed so the two outputs share one centroid
+# of its outputs, placed so the two outputs share one centroid.
+# The row sits under the bypass caps and the buses, which use m3 and above only.
 set units {}
 foreach k {1 2} other {2 1} {
     set dmirror [list $mirror vdd vdd]
@@ -512,8 +519,9 @@ foreach k {1 2} other {2 1} {
     }
     lappend units [list $ret vdd vdd 1.0]
 }
+# node tracks apart, a quiet or slow net between each pair
 set order {n1p vdd n1n a2_return a2p a2n a2p_rect a2n_rect a1p_rect a1n_rect a1p a1n n2p a1_return n2n}
-lassign [row p $y $x0 $units 10.0 [list {} $order]] y
+row p $y $x0 $units 10.0 [list {} $order]
 
 foreach t $taps {
     lassign $t kind net ty tx1 tx2
