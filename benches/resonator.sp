@@ -197,9 +197,10 @@ if -vq_low lt vq_high
 end
 set q31_g_us = "$&q31_g_us"
 set q31_lin_mv = "$&q31_lin_mv"
-let inode1 = -(i(vq16_1p) - i(eq16_1n)) / 2
+* what node 1's own devices sink: a source's current is what the circuit pushes into it
+let node1_sink = -(i(vq16_1p) - i(eq16_1n)) / 2
 wrdata gm1_transfer.txt vd iout
-wrdata node1_transfer.txt vd inode1
+wrdata node1_transfer.txt vd node1_sink
 
 * swing check: least vds - vdsat over the third and fourth cycle, node pairs in quadrature
 save @m.xsw.xtbp.msky130_fd_pr__pfet_01v8[vds] @m.xsw.xtbp.msky130_fd_pr__pfet_01v8[vdsat]

@@ -190,12 +190,15 @@ covering run has not been made yet says so.
      - gm1 and gm2 compress within the loop's own swing (10 % point 347 mV against a
        node-2 peak near 0.4 V).
      - Blocks sndr on the model and costs SNDR on silicon
-     - Wider pairs and re-trimmed degeneration only. No cell that holds 10 % to 0.65 V fits
-       the supply-current row and 1.62 V (doc/notes/resonator-linear-range.md), so the
-       finding stays open in signoff/pending.
-     - Resonator bench: 10 % points 350, 339 and 355 mV at tt, ss_cold and ff_hot.
-       Transistor SNDR at tt (``make sndr``): 50.8 dB on the first cut, 47.2 dB on this
-       version before the last Q change, both short of 54 dB and listed as pending.
+     - Adaptive midpoint tails after three cells that did not serve (wider pairs, a
+       regulated follower, a cross-coupled cancelling pair): incremental Gm within 2 % up
+       to 0.45 V at every corner. The 10 % point stays short of 0.65 V at tt and ss_cold,
+       so the finding stays open in signoff/pending (doc/notes/resonator-linear-range.md).
+     - Resonator bench: 10 % points 639, 589 and 666 mV at tt, ss_cold and ff_hot (350,
+       339 and 355 before). The sizing loop with the measured transfers
+       (``make sndr_budget``, doc/notes/resonator-sndr-budget.md): 53.1 to 59.8 dB at tt
+       over three tones, against 43.8 to 47.2 before. Transistor SNDR at tt
+       (``make sndr``): 50.8 dB on the first cut, 46.1 dB with the class-A pairs extracted.
 
 Gm_in at 150 uS
 ---------------

@@ -78,7 +78,7 @@ class Loop:
     compress2: float = math.inf      # the same for gm2 on node 2
     transfer1: Transfer = None       # gm1 as measured, scaled to gm1
     transfer2: Transfer = None       # gm2 as measured, scaled to gm2
-    node1: Transfer = None           # current into node 1 against its voltage as measured, beyond a line
+    node1: Transfer = None           # current that node 1's own devices sink, as measured, beyond a line
     dac_isi: float = 0.0             # charge a DAC transition adds, in units of its drive times a clock
     dither: float = 0.0              # comparator-input dither, V, random sign every clock
     steps: int = 16                  # sub-steps a clock, even
@@ -157,7 +157,7 @@ class Loop:
                 vin = amplitude * math.sin(2 * math.pi * frequency * t)
                 excess1 = self.excess1(x[0])
                 excess2 = self.excess2(x[1])
-                u = np.array([self.gm_in * vin + self.i1 * dac - excess2 + self.node1_excess(x[0]),
+                u = np.array([self.gm_in * vin + self.i1 * dac - excess2 - self.node1_excess(x[0]),
                               self.i2 * dac + excess1]) + transition
                 if n >= peak_from:
                     peak["i1"] = max(peak["i1"], abs(self.gm1 * x[0] + excess1))
@@ -201,7 +201,7 @@ def main():
     parser.add_argument("--compress2", type=float, default=math.inf, help="gm2's 10 %% point on node 2 (V)")
     parser.add_argument("--transfer1", type=Path, help="gm1's measured transfer (wrdata: time, V, A)")
     parser.add_argument("--transfer2", type=Path, help="gm2's measured transfer")
-    parser.add_argument("--node1", type=Path, help="current into node 1 against its voltage, Q pair included")
+    parser.add_argument("--node1", type=Path, help="current that node 1's own devices sink, Q pair included")
     parser.add_argument("--dac-isi", type=float, default=0.0, help="charge a DAC edge adds, in drive times a clock")
     parser.add_argument("--frequency", type=float, default=2.004e6)
     parser.add_argument("--dbfs", type=float, default=-6.02)

@@ -102,10 +102,10 @@ def test_compressed_gm2_costs_sndr_and_a_linear_one_does_not():
     assert peak["i2"] < 110e-6
 
 
-def test_node1_excess_is_the_current_into_the_node_beyond_its_line():
+def test_node1_excess_is_the_sunk_current_beyond_its_line():
     volts = np.linspace(-1.0, 1.0, 201)
     # a negative conductance of 20 uS that loses strength as the node swings
-    into_node = 20e-6 * volts - 10e-6 * volts**3
-    loop = Loop(node1=Transfer(volts, into_node))
-    assert abs(loop.node1.slope - 20e-6) < 0.2e-6
-    assert abs(loop.node1_excess(0.3) + 10e-6 * 0.027) < 0.05e-6
+    sunk = -20e-6 * volts + 10e-6 * volts**3
+    loop = Loop(node1=Transfer(volts, sunk))
+    assert abs(loop.node1.slope + 20e-6) < 0.2e-6
+    assert abs(loop.node1_excess(0.3) - 10e-6 * 0.027) < 0.05e-6

@@ -17,32 +17,32 @@ Every block is transistors and the loop converts at every locked corner. The res
 
 ## Results
 
-The figures of this version come from `signoff run signoff/pukres.toml` with the resonator and the bank extracted (Magic, capacitance only, parallel fingers merged as described under [Layout](#layout)) and the other blocks on their schematics with estimated wire loads. The schematic column is CI's run of the previous version (commit 56f8e7f), where every block was a schematic. CI's `signoff run` runs the same benches; its last line is `SIGNOFF OPEN` because every row that is not met stands in the pending list.
+The figures of this version come from `signoff run signoff/pukres.toml` on commit d0fe874 with the resonator and the bank extracted (Magic, capacitance only, parallel fingers merged as described under [Layout](#layout)) and the other blocks on their schematics with estimated wire loads. The schematic column is CI's run of the previous version (commit 56f8e7f), where every block was a schematic. CI's `signoff run` runs the same benches; its last line is `SIGNOFF OPEN` because every row that is not met stands in the pending list.
 
 | Row | Limit | tt | ss_cold | ff_hot | Schematic (tt, ss_cold, ff_hot) | Status |
 |---|---|---|---|---|---|---|
-| tone_tt: -6.02 dBFS 2.000 MHz tone, error (dB) | within ±1 | -0.12 | | | -0.03 | met, extracted |
-| tone: the same at every corner (dB) | within ±1 | -0.12 | -0.44 | 0.11 | -0.03, -0.30, 0.21 | met, extracted |
-| supply_current (mA) | at most 0.9 at tt | 0.867 | | | 0.862 | met, extracted |
-| tune_top: centre at code 0 (MHz) | at least 2.15 | 2.648 | 2.210 | 3.251 | 2.871, 2.376, 3.560 | met, extracted |
-| tune_bottom: centre at code 511 (MHz) | at most 1.85 | 1.261 | 1.037 | 1.572 | 1.329, 1.087, 1.671 | met, extracted |
-| tune_step: largest step within 1.85 to 2.15 MHz (kHz) | at most 8 | 5.48 | 7.59 | 3.51 | 4.29, 6.48, 2.70 | met, extracted |
-| q_reach: highest damped Q | at least 200 | 910 | 858 | 945 | 1742, 655, 382 | met, extracted |
-| q_step: largest 1/Q step, worst of 3 mismatch samples | at most 0.005 | 0.00316 | 0.00268 | 0.00382 | 0.00343, 0.00288, 0.00420 | met, extracted |
-| cmfb_margin: worse CMFB phase margin (deg) | at least 45 | 81.1 | 77.8 | 81.3 | 95.6, 94.0, 96.1 | met, extracted |
-| noise: input-referred at 2 MHz (nV/rtHz, from .noise) | at most 30 | 36.2 | 35.7 | 35.3 | 35.6, 35.0, 34.8 | missed after three attempts, pending |
+| tone_tt: -6.02 dBFS 2.000 MHz tone, error (dB) | within ±1 | -0.19 | | | -0.03 | met, extracted |
+| tone: the same at every corner (dB) | within ±1 | -0.19 | -0.49 | 0.19 | -0.03, -0.30, 0.21 | met, extracted |
+| supply_current (mA) | at most 0.9 at tt | 0.864 | | | 0.862 | met, extracted |
+| tune_top: centre at code 0 (MHz) | at least 2.15 | 2.621 | 2.182 | 3.232 | 2.871, 2.376, 3.560 | met, extracted |
+| tune_bottom: centre at code 511 (MHz) | at most 1.85 | 1.250 | 1.025 | 1.566 | 1.329, 1.087, 1.671 | met, extracted |
+| tune_step: largest step within 1.85 to 2.15 MHz (kHz) | at most 8 | 5.42 | 7.78 | 3.48 | 4.29, 6.48, 2.70 | met, extracted |
+| q_reach: highest damped Q | at least 200 | 867 | 2796 | 377 | 1742, 655, 382 | met, extracted |
+| q_step: largest 1/Q step, worst of 3 mismatch samples | at most 0.005 | 0.00312 | 0.00317 | 0.00384 | 0.00343, 0.00288, 0.00420 | met, extracted |
+| cmfb_margin: worse CMFB phase margin (deg) | at least 45 | 81.4 | 81.5 | 79.8 | 95.6, 94.0, 96.1 | met, extracted |
+| noise: input-referred at 2 MHz (nV/rtHz, from .noise) | at most 30 | 36.8 | 35.6 | 36.6 | 35.6, 35.0, 34.8 | missed after three attempts, pending |
 | dac_full_scale (the project's own): DAC drive over 0.96·Gm_in·V_FS | 0.95 to 1.05 | 1.000 | 0.981 | 1.014 | 1.000, 0.981, 1.014 | met (blocks on schematic) |
 | dac_full_scale_spread (the project's own): its sigma/mean over 12 samples at tt | at most 0.01 | 0.0056 | | | 0.0056 | met (blocks on schematic) |
 | agreement, sndr, cal_time, cal_loss | | | | | | pending: no model yet |
 | logic_bench, logic_reset, flow rows | | | | | | pending: no calibration logic yet |
 
-The extraction costs the tuning range about 8 % at the top, because the bank's top-plate wiring adds 1.5 pF to node 2 at code 0 and the resonator's wiring adds about 1.1 pF to C1 as seen at the centre (20.79 against 19.72 pF in resonator_q at tt), and the larger bank unit (5 % more capacitance a unit, as Magic counts the MIM's own overlap) widens the steps. The Q steps needed the Q array to be redrawn (doc/notes/resonator-q-code-coupling.md), and the bank's thermometer units to be shielded (doc/notes/capbank-unit-alternation.md). The CMFB margin falls by about 15 degrees with the wiring capacitance and stays well clear of its row.
+The extraction costs the tuning range about 8 % at the top, because the bank's top-plate wiring adds 1.5 pF to node 2 at code 0 and the resonator's wiring adds about 1.1 pF to C1 as seen at the centre (20.76 against 19.72 pF in resonator_q at tt), and the larger bank unit (5 % more capacitance a unit, as Magic counts the MIM's own overlap) widens the steps. The Q steps needed the Q array to be redrawn (doc/notes/resonator-q-code-coupling.md), and the bank's thermometer units to be shielded (doc/notes/capbank-unit-alternation.md). The CMFB margin falls by about 15 degrees with the wiring capacitance and stays well clear of its row.
 
-The tone bench picks its own codes at each corner by a trim search over AC runs: the capacitor code nearest 2 MHz and the first damped Q code at least 0.0015 in 1/Q from the fitted zero (113 and 16 at tt, 32 and 23 at ss_cold, 256 and 12 at ff_hot). The supply current is 0.765 mA at ss_cold and 0.990 mA at ff_hot, where the row does not apply. The noise figure is an estimate from .noise with the loop open and the DAC static, since ngspice has no periodic noise analysis (doc/notes/noise-third-attempt.md says what it leaves out). The spectrum `doc/plots/tone_tt.png` is the bit stream of `make tone`'s own run at tt on this version, drawn by `tools/spectrum.py`.
+The tone bench picks its own codes at each corner by a trim search over AC runs: the capacitor code nearest 2 MHz and the first damped Q code at least 0.0015 in 1/Q from the fitted zero (108 and 17 at tt, 27 and 24 at ss_cold, 252 and 14 at ff_hot). The supply current is 0.751 mA at ss_cold and 1.011 mA at ff_hot, where the row does not apply. The noise figure is an estimate from .noise with the loop open and the DAC static, since ngspice has no periodic noise analysis (doc/notes/noise-third-attempt.md says what it leaves out). The spectrum `doc/plots/tone_tt.png` is the bit stream of `make tone`'s own run at tt, drawn by `tools/spectrum.py`, on commit 88528d4, before the resonator's adaptive tails.
 
 ![Bit-stream spectrum of the tone run at tt](doc/plots/tone_tt.png)
 
-The noise row is missed by about 21 % after three recorded attempts. The third attempt took it from 43.6 to 35.6 nV/rtHz at tt on the schematic with a midpoint tail in gmin, degenerated DAC tails and quieter resonator injectors and bias filters, and the extraction adds 0.6 (36.2). What is left is mostly the resonator's degeneration resistors and loads, which alone come to 31 nV/rtHz with gmin's own resistor, pair and loads, so the row is out of reach of this architecture within the supply-current row and 1.62 V (doc/notes/noise-third-attempt.md).
+The noise row is missed by about 22 % after three recorded attempts. The third attempt took it from 43.6 to 35.6 nV/rtHz at tt on the schematic with a midpoint tail in gmin, degenerated DAC tails and quieter resonator injectors and bias filters, the extraction added 0.6 (36.2), and the resonator's adaptive tails add 0.6 more (36.8). What is left is mostly the resonator's degeneration resistors and loads, which alone come to 31 nV/rtHz with gmin's own resistor, pair and loads, so the row is out of reach of this architecture within the supply-current row and 1.62 V (doc/notes/noise-third-attempt.md).
 
 ### Block benches
 
@@ -62,20 +62,20 @@ Each figure comes from `signoff sim signoff/pukres.toml BENCH --corner CORNER` w
 | gmin | Gm_in, small signal (uS) | 150.1 | 141.0 | 163.3 |
 | gmin | chord Gm at 200 mV peak differential (uS) | 144.8 | 136.4 | 157.4 |
 | gmin | DAC I1 drive over 0.96·Gm_in·V_FS (1 is exact full scale) | 1.000 | 0.981 | 1.014 |
-| resonator | gm1 and gm2 small-signal Gm (uS) | 250.9 | 231.5 | 277.3 |
-| resonator | input at which gm1's and gm2's incremental Gm is down 10 % (mV differential) | 350 | 339 | 355 |
-| resonator | node-1 conductance at Q code 31 (uS) | -19.6 | -18.6 | -20.8 |
-| resonator | node 1 / node 2 common mode (V) | 1.012 / 0.976 | 0.999 / 0.980 | 1.027 / 0.971 |
-| resonator | the resonator's own supply current (uA) | 592 | 514 | 683 |
-| tone | node-1 / node-2 peak at -6 dBFS (mV differential) | 343 / 369 | 303 / 374 | 432 / 376 |
+| resonator | gm1 and gm2 small-signal Gm (uS) | 247.0 | 228.1 | 273.2 |
+| resonator | input at which gm1's and gm2's incremental Gm is down 10 % (mV differential) | 639 | 589 | 666 |
+| resonator | node-1 conductance at Q code 31 (uS) | -19.4 | -18.8 | -20.0 |
+| resonator | node 1 / node 2 common mode (V) | 1.058 / 1.017 | 1.025 / 1.004 | 1.100 / 1.041 |
+| resonator | the resonator's own supply current at rest (uA) | 582 | 501 | 684 |
+| tone | node-1 / node-2 peak at -6 dBFS (mV differential) | 346 / 369 | 305 / 382 | 426 / 390 |
 | bank | differential capacitance at code 0 / code 511 (pF) | 1.83 / 38.50 | 1.86 / 43.56 | 1.80 / 33.81 |
 | bank | mean step (fF differential) | 71.8 | 81.6 | 62.6 |
 | bank | largest step off the mean step (LSB, row bank_dnl) | 0.18 | 0.16 | 0.21 |
-| resonator_q | centre of the resonator alone, node 2 loaded with 10.9 pF (MHz) | 1.979 | 1.660 | 2.405 |
-| resonator_q | C1 as seen at the centre, with wiring (pF) | 20.79 | 23.22 | 18.47 |
-| resonator_q | zero-damping Q code of the resonator alone (row q_zero_code) | 10.6 | 13.0 | 9.9 |
+| resonator_q | centre of the resonator alone, node 2 loaded with 10.9 pF (MHz) | 1.945 | 1.636 | 2.363 |
+| resonator_q | C1 as seen at the centre, with wiring (pF) | 20.76 | 23.18 | 18.47 |
+| resonator_q | zero-damping Q code of the resonator alone (row q_zero_code) | 11.2 | 12.5 | 12.3 |
 
-gm1 and gm2 stay within 10 % of their small-signal Gm only to 0.34 to 0.36 V, against the 0.65 V that 1.5 times the loop's peak swing asks (design review R19). A degenerated pair on a tail is class A, and within the supply-current row its 10 % point comes at about two thirds of its tail current. A complementary stage that reuses the current does not fit 1.62 V (doc/notes/resonator-linear-range.md). This stays open in signoff/pending.
+gm1 and gm2 have adaptive tails: a small degenerated pair senses each transconductor's input and adds tail current at the midpoint as the input grows, so the falling side of the pair never starves. Their incremental Gm stays within 2 % of its small-signal value up to 0.45 V differential at every corner (the class-A pairs before fell 18 to 25 % there), which the sizing loop's SNDR budget shows is what the loop needs (doc/notes/resonator-sndr-budget.md). The 10 % point, 639, 589 and 666 mV, meets the 0.65 V of design review R19 at ff_hot only, so resonator_linearity stays in signoff/pending with these figures after four recorded attempts (doc/notes/resonator-linear-range.md). The comparator, DAC and gmin rows and the bank rows are unchanged by it. The resonator rows come from `make resonator` on commit d0fe874 at tt and on ed527bb (the same cell) at ss_cold and ff_hot.
 
 ### Mismatch, supply and temperature
 
@@ -105,17 +105,17 @@ These runs are records outside CI, each with fixed seeds, on the schematic.
 
 At -40 C with res and cap low the full 512-code tuning sweep did not finish within signoff's 30 minutes, because every code needs gmin stepping to its operating point there, so both ends come from the tuning_ends deck (codes 0, 1, 2, 190 to 193, 200, 201, 510 and 511). The comparator, DAC, gmin, resonator, CMFB and tuning runs there were made before the Q units were made 1.35 times stronger, which touches only the resonator bench's Q-code-31 figures among them. Two design failures came out of the crossings and were mended before this version: the tuning range at the RC extremes (doc/notes/tuning-rc-extremes.md) and the Q range at the slowest RC (doc/notes/q-range-rc-extremes.md).
 
-The crossings above ran on the schematic. With both blocks drawn, the tuning_ends deck was run again at the four RC crossings (`signoff sim records/crossings.toml tuning_ends --corner ff_slowrc_hot,ss_slowrc_hot,ss_fastrc_cold,ff_fastrc_cold`). Two cases fail there and stand in signoff/pending:
+The crossings above ran on the schematic. With both blocks drawn and the resonator's adaptive tails in, the tuning_ends deck was run again at the four RC crossings (`signoff sim records/crossings.toml tuning_ends --corner ff_slowrc_hot,ss_slowrc_hot,ss_fastrc_cold,ff_fastrc_cold`, commit ed527bb). One case fails there and stands in signoff/pending:
 
 | Crossing | Code 0 (MHz) | Code 511 (MHz) | Largest step near code 0 (kHz) |
 |---|---|---|---|
-| ff, 1.98 V, 85 C, res and cap high | 2.009 | 0.940 | 6.67 |
-| ss, 1.62 V, 85 C, res and cap high | 2.013 | 0.946 | 6.61 |
-| ss, 1.62 V, -40 C, res and cap low | 3.568 | 1.731 | 10.67 |
-| ff, 1.98 V, -40 C, res and cap low | 3.579 | 2.249, not a resonance of the working core | 10.83 |
+| ff, 1.98 V, 85 C, res and cap high | 2.006 | 0.941 | 6.72 |
+| ss, 1.62 V, 85 C, res and cap high | 1.985 | 0.934 | 6.48 |
+| ss, 1.62 V, -40 C, res and cap low | 3.518 | 1.708 | 10.48 |
+| ff, 1.98 V, -40 C, res and cap low | 3.558 | 1.722 | 10.71 |
 
-- The top of the range at the slow RC extreme is 2.01 MHz against 2.15 (crossing_tune_top_slowrc), because the extraction adds 1.5 pF of bank wiring at code 0. Less fixed C2 would restore it, but would also push tune_step at ss_cold (7.59 kHz) over its 8 kHz, so the bank's wiring has to shrink first.
-- At ff, 1.98 V and -40 C with res and cap low, the AC operating point lands in the resonator's common-mode latch from code 190 on (crossing_latch_ff_fastrc_cold): node 1 at 1.85 to 1.91 V, node 2 at 0.24 to 0.26 V, gm2's tail at 0 V. Whether the core keeps that state in time has not been run (doc/notes/power-up-latch.md).
+- The top of the range at the slow RC extreme is 1.99 to 2.01 MHz against 2.15 (crossing_tune_top_slowrc), because the extraction adds 1.5 pF of bank wiring at code 0. Less fixed C2 would restore it, but would also push tune_step at ss_cold (7.78 kHz) over its 8 kHz, so the bank's wiring has to shrink first.
+- At ff, 1.98 V and -40 C with res and cap low, the class-A core's AC operating point had landed in the resonator's common-mode latch from code 190 on. With the adaptive tails it lands on the working state (node 1 at 1.14 and 1.07 V, node 2 at 0.99 and 1.11 V, from a copy of that run's deck with the node voltages printed), and code 511 resonates at 1.722 MHz. No start-up run has been made at that crossing (doc/notes/power-up-latch.md).
 
 ### Transistor SNDR
 
@@ -163,7 +163,7 @@ make test
 
 `make tone` ends with exit 0 and its plot whenever the transistor run has printed its figures, although `signoff sim` itself exits non-zero while the agreement row has no model to compare with. It fails when the run fails. A shortened run of the same target is one of the tests.
 
-`make test` is what CI runs (`.ci/run`): the pytest tests of the measurement code, the sizing loop and the main job, the pending list, the GDS and extraction of both drawn blocks (`make gds`), and then `signoff run` on signoff/pukres.toml, signoff/pukres_resonator.toml and signoff/pukres_capbank.toml side by side, over every corner. One bench at one corner is `make BENCH CORNER=tt` or `signoff sim signoff/pukres.toml BENCH --corner tt`, for the benches tuning, qtune, noise, cmfb, tone, idle, gmin, comparator, dac, resonator and op, and `make bank` and `make resonator_q` for the drawn blocks' own benches. Records too long for CI are `make sndr` (about an hour), `make startup`, `make comparator_offset` and `make crossings` (about an hour on 8 cores), in configurations under records/ that include signoff/pukres.toml.
+`make test` is what CI runs (`.ci/run`): the pytest tests of the measurement code, the sizing loop and the main job, the pending list, the GDS and extraction of both drawn blocks (`make gds`), and then `signoff run` on signoff/pukres.toml, signoff/pukres_resonator.toml and signoff/pukres_capbank.toml side by side, over every corner. One bench at one corner is `make BENCH CORNER=tt` or `signoff sim signoff/pukres.toml BENCH --corner tt`, for the benches tuning, qtune, noise, cmfb, tone, idle, gmin, comparator, dac, resonator and op, and `make bank` and `make resonator_q` for the drawn blocks' own benches. Records too long for CI are `make sndr` (about an hour), `make sndr_budget` (the sizing loop with the measured transfers, about 15 minutes), `make startup`, `make comparator_offset` and `make crossings` (about an hour on 8 cores), in configurations under records/ that include signoff/pukres.toml.
 
 ## Layout of the repository
 
