@@ -196,8 +196,8 @@ covering run has not been made yet says so.
        so the finding stays open in signoff/pending (doc/notes/resonator-linear-range.md).
      - Resonator bench: 10 % points 639, 589 and 666 mV at tt, ss_cold and ff_hot (350,
        339 and 355 before). The sizing loop with the measured transfers
-       (``make sndr_budget``, doc/notes/resonator-sndr-budget.md): 53.1 to 59.8 dB at tt
-       over three tones, against 43.8 to 47.2 before. Transistor SNDR at tt
+       (``make sndr_budget``, doc/notes/resonator-sndr-budget.md): 50.2 to 60.9 dB at tt
+       over three tones, against 44.2 to 46.4 before. Transistor SNDR at tt
        (``make sndr``): 50.8 dB on the first cut, 46.1 dB with the class-A pairs extracted.
 
 Gm_in at 150 uS

@@ -1,6 +1,6 @@
 # SNDR budget of the resonator's large-signal effects
 
-The sizing loop (model/loop.py) takes transfers measured on the transistors in place of a tanh. The resonator bench writes gm1's and gm2's transfers (differential output current against a differential input ramp of -1.0 to 1.0 V) and the current into node 1 against its voltage at Q code 16, near the trimmed codes, which holds the Q pair's compression. The DAC bench gives the charge that one transition adds over an ideal step (dac_isi_ppm, in units of the drive times one clock: -7, -455 and 168 ppm at tt, ss_cold and ff_hot), which the loop adds on every edge. `make sndr_budget` runs both benches at tt on the schematic and then the loop (Q 400, -6 dBFS, 8,192 clocks after 2,048) with one effect at a time, at 2.002, 2.004 and 2.006 MHz. The other corners come from tools/sndr_budget.py on those corners' runs of the two benches. Each cell gives the worst and the best of the three tones in dB.
+The sizing loop (model/loop.py) takes transfers measured on the transistors in place of a tanh. The resonator bench writes gm1's and gm2's transfers (differential output current against a differential input ramp of -1.0 to 1.0 V) and the current that node 1's own devices sink against its voltage at Q code 16, near the trimmed codes, which holds the Q pair's compression. The DAC bench gives the charge that one transition adds over an ideal step (dac_isi_ppm, in units of the drive times one clock: -7, -455 and 168 ppm at tt, ss_cold and ff_hot), which the loop adds on every edge. `make sndr_budget` runs both benches at tt on the schematic and then the loop (Q 400, -6 dBFS, 8,192 clocks after 2,048) with one effect at a time, at 2.002, 2.004 and 2.006 MHz. The other corners come from tools/sndr_budget.py on those corners' runs of the two benches. Each cell gives the worst and the best of the three tones in dB.
 
 With the class-A transconductors (the resonator cell of commit 8769ae8, run with this bench):
 
@@ -9,10 +9,10 @@ With the class-A transconductors (the resonator cell of commit 8769ae8, run with
 | linear | 53.9 to 59.0 | 53.9 to 59.0 | 53.9 to 59.0 |
 | gm2 as measured | 48.5 to 52.5 | 47.4 to 52.2 | 49.2 to 50.4 |
 | gm1 as measured | 49.7 to 51.9 | 50.6 to 54.2 | 49.9 to 53.8 |
-| node 1 at Q code 16 as measured | 55.0 to 60.7 | 54.4 to 58.2 | 54.7 to 59.3 |
+| node 1 at Q code 16 as measured | 54.4 to 60.7 | 53.2 to 59.1 | 55.1 to 59.3 |
 | DAC rise against fall | 53.9 to 59.0 | 54.1 to 60.0 | 53.9 to 61.4 |
 | gm1 and gm2 as measured | 43.8 to 47.6 | 42.6 to 46.3 | 43.1 to 46.3 |
-| all of them | 43.8 to 47.2 | 43.8 to 45.8 | 42.0 to 48.5 |
+| all of them | 44.2 to 46.4 | 43.4 to 50.2 | 44.5 to 47.4 |
 
 The spread between tones is several dB even for the linear loop, whose worst tone is 2.002 MHz, so a single tone says little about a change of a dB or two. The transistor loop gave 46.1 dB at 2.004 MHz and tt with the resonator and bank extracted (`make sndr`, README), which the loop with the measured effects matches, and gm1 and gm2 are nearly all of the loss. The DAC's unequal edges and the Q pair cost nothing that the tones can resolve.
 
@@ -23,10 +23,10 @@ With the adaptive tails (resonator-linear-range.md):
 | linear | 53.9 to 59.0 | 53.9 to 59.0 | 53.9 to 59.0 |
 | gm2 as measured | 54.5 to 60.2 | 56.3 to 58.2 | 49.6 to 57.5 |
 | gm1 as measured | 53.0 to 57.3 | 55.2 to 60.1 | 54.5 to 57.6 |
-| node 1 at Q code 16 as measured | 55.5 to 59.6 | 55.3 to 58.1 | 54.0 to 59.3 |
+| node 1 at Q code 16 as measured | 52.0 to 60.2 | 53.5 to 59.4 | 54.1 to 60.0 |
 | DAC rise against fall | 53.9 to 59.0 | 54.1 to 60.0 | 53.9 to 61.4 |
 | gm1 and gm2 as measured | 54.2 to 56.4 | 53.1 to 59.8 | 49.5 to 55.5 |
-| all of them | 53.1 to 59.8 | 53.4 to 57.4 | 49.5 to 55.1 |
+| all of them | 50.2 to 60.9 | 54.5 to 59.9 | 48.7 to 53.0 |
 
 
 gm2 at ff_hot, whose incremental Gm rises 1.7 % by 0.3 V, is the largest effect left.
