@@ -27,25 +27,27 @@ xa1n a1n n1n a1n_source vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 
 xra1 a1p_source a1n_source vss sky130_fd_pr__res_high_po w=0.35 l=160 ; 160 kOhm, sets the slope, no DC across it
 xa1sp a1p_source nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 5 uA, half an nbias unit
 xa1sn a1n_source nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xa1lp a1p a1p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xa1ln a1n a1n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xa1cp a1p_rect a1p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xa1cn a1n_rect a1n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The mirrors are L=2 because the copy sits at a larger vsd than its diode. At L=1 the
+* channel-length modulation outgrew the knee's 5 % at ff_hot and let the tail grow at mid swing.
+xa1lp a1p a1p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xa1ln a1n a1n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xa1cp a1p_rect a1p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xa1cn a1n_rect a1n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xa1kp a1p_rect nbias vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=2 ad=0.61 as=0.61 pd=4.78 ps=4.78 ; 5 % above the side's rest current, the knee
 xa1kn a1n_rect nbias vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=2 ad=0.61 as=0.61 pd=4.78 ps=4.78
-xa1dp a1p_rect a1p_rect a1p_degen vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xa1dn a1n_rect a1n_rect a1n_degen vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xra1dp a1p_degen vss vss sky130_fd_pr__res_high_po w=0.35 l=60 ; 60 kOhm, 0.1 to 0.3 V at 2 to 5 uA
-xra1dn a1n_degen vss vss sky130_fd_pr__res_high_po w=0.35 l=60
-xa1tp t1 a1p_rect vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=6 ; 75 uA in all at 0.45 V at tt, gate pole near 70 MHz
-xa1tn t1 a1n_rect vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=6
+xa1dp a1p_rect a1p_rect a1p_degen vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; W=2 keeps the copies saturated on the midpoint's 0.2 V at ss_cold
+xa1dn a1n_rect a1n_rect a1n_degen vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xra1dp a1p_degen vss vss sky130_fd_pr__res_high_po w=0.35 l=46 ; 46 kOhm, 0.09 to 0.23 V at 2 to 5 uA
+xra1dn a1n_degen vss vss sky130_fd_pr__res_high_po w=0.35 l=46
+xa1tp t1 a1p_rect vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=6 ; 66 uA in all at 0.45 V at tt, gate pole near 40 MHz
+xa1tn t1 a1n_rect vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=6
 
 * extra current returned to node 2
 * The drains' common mode gets the extra tail current back from these sources. Left to the
 * CMFB injectors, whose range is 40 uA, a DC offset on node 1 drove the other node's common
 * mode out of range and held the core in a second operating point.
-xa1rp a1_return a1p_rect vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; a sixth of the extra current
-xa1rn a1_return a1n_rect vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xa1rp a1_return a1p_rect vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; a sixth of the extra current
+xa1rn a1_return a1n_rect vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xa1rd a1_return a1_return vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xa1op n2p a1_return vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3 ; three times the diode a side, the whole extra current
 xa1on n2n a1_return vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3
@@ -63,22 +65,22 @@ xa2n a2n n2n a2n_source vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 
 xra2 a2p_source a2n_source vss sky130_fd_pr__res_high_po w=0.35 l=160
 xa2sp a2p_source nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xa2sn a2n_source nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xa2lp a2p a2p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xa2ln a2n a2n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xa2cp a2p_rect a2p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xa2cn a2n_rect a2n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xa2lp a2p a2p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xa2ln a2n a2n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xa2cp a2p_rect a2p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xa2cn a2n_rect a2n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xa2kp a2p_rect nbias vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=2 ad=0.61 as=0.61 pd=4.78 ps=4.78
 xa2kn a2n_rect nbias vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=2 ad=0.61 as=0.61 pd=4.78 ps=4.78
-xa2dp a2p_rect a2p_rect a2p_degen vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xa2dn a2n_rect a2n_rect a2n_degen vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xra2dp a2p_degen vss vss sky130_fd_pr__res_high_po w=0.35 l=60
-xra2dn a2n_degen vss vss sky130_fd_pr__res_high_po w=0.35 l=60
-xa2tp t2 a2p_rect vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=6
-xa2tn t2 a2n_rect vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=6
+xa2dp a2p_rect a2p_rect a2p_degen vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xa2dn a2n_rect a2n_rect a2n_degen vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xra2dp a2p_degen vss vss sky130_fd_pr__res_high_po w=0.35 l=46
+xra2dn a2n_degen vss vss sky130_fd_pr__res_high_po w=0.35 l=46
+xa2tp t2 a2p_rect vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=6
+xa2tn t2 a2n_rect vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=6
 
 * extra current returned to node 1, as gm1
-xa2rp a2_return a2p_rect vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xa2rn a2_return a2n_rect vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xa2rp a2_return a2p_rect vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xa2rn a2_return a2n_rect vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xa2rd a2_return a2_return vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xa2op n1p a2_return vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3
 xa2on n1n a2_return vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3
