@@ -24,6 +24,6 @@ Class A runs out because each side's swing is bounded by its share of a fixed ta
 
 The resonator bench (`signoff sim signoff/pukres.toml resonator --corner tt,ss_cold,ff_hot --schematic`) reads Gm of 247.0, 228.1 and 273.2 uS, the incremental Gm within -1.9 to +1.7 % up to 0.45 V at the three corners, and the 10 % point at 639, 589 and 667 mV against 350, 341 and 355 mV before. The review's 0.65 V is therefore met at ff_hot only, but the flatness that the SNDR budget asks for (resonator-sndr-budget.md) is met at every corner. The sizing loop with those transfers gives 54.3 to 57.8 dB at tt, 52.8 to 59.2 dB at ss_cold and 47.7 to 56.2 dB at ff_hot over the three tones, against 43.8 to 47.6, 42.2 to 46.3 and 43.1 to 46.3 dB before. The tone bench at tt on the schematic read 0.074 dB of tone error and 0.874 mA of supply, and the noise bench at tt 36.2 nV/rtHz against 35.6 before.
 
-The 10 % point then fell short at ss_cold and tt, and ff_hot expanded by 1.7 % at mid swing. Two causes: the tail copies left saturation on the midpoint's 0.2 V at ss_cold, and at ff_hot the L=1 PMOS copies, at a larger vsd than their diodes, outgrew the knee's 5 % and left about 6 uA of extra current flowing at rest. The PMOS mirrors are now W=8 L=2, the degenerated diodes and all their copies W=2 (same ratios), and the diodes' degeneration 46 kOhm in place of 60. The resonator bench reads Gm of 246.7, 228.1 and 272.3 uS, the 10 % point at 726, 667 and 747 mV, and the incremental Gm within -0.6 to +0.9, -1.2 to +1.2 and -0.5 to +0.2 % up to 0.45 V at tt, ss_cold and ff_hot, for both transconductors. The sizing loop gives 56.1 to 58.7 dB at tt, 53.5 to 55.5 dB at ss_cold and 56.7 to 60.8 dB at ff_hot over the three tones. The tone bench at tt on the schematic reads 0.044 dB of tone error and 0.863 mA of supply, and the noise bench 35.7 nV/rtHz.
+The 10 % point then fell short at ss_cold and tt, and ff_hot expanded by 1.7 % at mid swing. Two causes: the tail copies left saturation on the midpoint's 0.2 V at ss_cold, and at ff_hot the L=1 PMOS copies, at a larger vsd than their diodes, outgrew the knee's 5 % and left 6 to 10 uA of extra current flowing at rest. The PMOS mirrors are now W=8 L=2, the degenerated diodes and all their copies W=2 (same ratios), and the diodes' degeneration 46 kOhm in place of 60. The resonator bench reads Gm of 246.7, 228.1 and 272.3 uS, the 10 % point at 726, 667 and 747 mV, and the incremental Gm within -0.6 to +0.9, -1.2 to +1.2 and -0.5 to +0.2 % up to 0.45 V at tt, ss_cold and ff_hot, for both transconductors. The sizing loop gives 56.1 to 58.7 dB at tt, 53.5 to 55.5 dB at ss_cold and 56.7 to 60.8 dB at ff_hot over the three tones. The tone bench at tt on the schematic reads 0.044 dB of tone error and 0.863 mA of supply, and the noise bench 35.7 nV/rtHz.
 
 Mismatch still decides the flatness. Six samples at tt (`--samples 6`) put the 10 % point between 537 and 745 mV and the incremental Gm as low as -7.6 % on the worse side, against 493 to 661 mV and -8.2 % with the former sizes and the same seeds. The m=6 copies take one draw, which overstates their share.
