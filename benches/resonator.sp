@@ -541,14 +541,6 @@ end
 if $swing_i2n_mv lt swing_min_mv
   let swing_min_mv = $swing_i2n_mv
 end
-end
-end
-end
-end
-end
-end
-end
-end
 if $swing_a1p_mv lt swing_min_mv
   let swing_min_mv = $swing_a1p_mv
 end
