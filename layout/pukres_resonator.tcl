@@ -147,9 +147,9 @@ set sink  [mos sink nfet_01v8 1 2 4] ; # both W=2 sinks, two fingers each
 set sdum  [mos sdum nfet_01v8 1 2 1]
 set knee  [mos knee nfet_01v8 1.05 2 4] ; # both W=2.1 knees, two fingers each
 set kdum  [mos kdum nfet_01v8 1.05 2 1]
-set small [mos small nfet_01v8_lvt 1 0.35 1]
-set copy  [mos copy nfet_01v8_lvt 1 0.35 6]
-set mirror [mos mirror pfet_01v8_lvt 4 1 1]
+set small [mos small nfet_01v8_lvt 2 0.35 1] ; # W=2 diodes and return sinks
+set copy  [mos copy nfet_01v8_lvt 2 0.35 6] ; # the m=6 copies, W=2 a finger
+set mirror [mos mirror pfet_01v8_lvt 8 2 1] ; # L=2 for the copies' larger vsd
 set ret   [mos ret pfet_01v8_lvt 2 0.5 1]
 
 set rdeg  [res rdeg 1.41 5 1]
@@ -167,7 +167,9 @@ set r20   [res r20 0.35 20 1]
 set r5    [res r5 0.35 5 1]
 set r4    [res r4 0.35 4 1]
 set rsense [chain rsense 0.35 160 26.7 1]
-set rdiode [chain rdiode 0.35 60 20 1]
+# Keep the diode resistors at an odd segment count: an even chain has both ends at the top,
+# where the one degeneration net given would short it.
+set rdiode [chain rdiode 0.35 46 15.4 1]
 
 # rows
 
