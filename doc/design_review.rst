@@ -191,14 +191,14 @@ covering run has not been made yet says so.
        node-2 peak near 0.4 V).
      - Blocks sndr on the model and costs SNDR on silicon
      - Adaptive midpoint tails after three cells that did not serve (wider pairs, a
-       regulated follower, a cross-coupled cancelling pair): incremental Gm within 2 % up
-       to 0.45 V at every corner. The 10 % point stays short of 0.65 V at tt and ss_cold,
-       so the finding stays open in signoff/pending (doc/notes/resonator-linear-range.md).
-     - Resonator bench: 10 % points 639, 589 and 666 mV at tt, ss_cold and ff_hot (350,
+       regulated follower, a cross-coupled cancelling pair): incremental Gm within 1.2 %
+       up to 0.45 V and the 10 % point above 0.65 V at every corner. Mismatch moves the
+       10 % point down to 537 mV in six samples at tt, so the finding stays open in
+       signoff/pending (doc/notes/resonator-linear-range.md).
+     - Resonator bench: 10 % points 726, 667 and 747 mV at tt, ss_cold and ff_hot (350,
        339 and 355 before). The sizing loop with the measured transfers
-       (``make sndr_budget``, doc/notes/resonator-sndr-budget.md): 50.2 to 60.9 dB at tt
-       over three tones, against 44.2 to 46.4 before. Transistor SNDR at tt
-       (``make sndr``): 50.8 dB on the first cut, 46.1 dB with the class-A pairs extracted.
+       (``make sndr_budget``, doc/notes/resonator-sndr-budget.md). Transistor SNDR at tt
+       (``make sndr``), README.
 
 Gm_in at 150 uS
 ---------------

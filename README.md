@@ -17,20 +17,20 @@ Every block is transistors and the loop converts at every locked corner. The res
 
 ## Results
 
-The figures of this version come from `signoff run signoff/pukres.toml` on commit d0fe874 with the resonator and the bank extracted (Magic, capacitance only, parallel fingers merged as described under [Layout](#layout)) and the other blocks on their schematics with estimated wire loads. The schematic column is CI's run of the previous version (commit 56f8e7f), where every block was a schematic. CI's `signoff run` runs the same benches; its last line is `SIGNOFF OPEN` because every row that is not met stands in the pending list.
+The figures of this version come from `signoff run signoff/pukres.toml` on commit 67a6421 with the resonator and the bank extracted (Magic, capacitance only, parallel fingers merged as described under [Layout](#layout)) and the other blocks on their schematics with estimated wire loads. The schematic column is CI's run of the previous version (commit 56f8e7f), where every block was a schematic. CI's `signoff run` runs the same benches; its last line is `SIGNOFF OPEN` because every row that is not met stands in the pending list.
 
 | Row | Limit | tt | ss_cold | ff_hot | Schematic (tt, ss_cold, ff_hot) | Status |
 |---|---|---|---|---|---|---|
-| tone_tt: -6.02 dBFS 2.000 MHz tone, error (dB) | within ±1 | -0.19 | | | -0.03 | met, extracted |
-| tone: the same at every corner (dB) | within ±1 | -0.19 | -0.49 | 0.19 | -0.03, -0.30, 0.21 | met, extracted |
-| supply_current (mA) | at most 0.9 at tt | 0.864 | | | 0.862 | met, extracted |
-| tune_top: centre at code 0 (MHz) | at least 2.15 | 2.621 | 2.182 | 3.232 | 2.871, 2.376, 3.560 | met, extracted |
-| tune_bottom: centre at code 511 (MHz) | at most 1.85 | 1.250 | 1.025 | 1.566 | 1.329, 1.087, 1.671 | met, extracted |
-| tune_step: largest step within 1.85 to 2.15 MHz (kHz) | at most 8 | 5.42 | 7.78 | 3.48 | 4.29, 6.48, 2.70 | met, extracted |
-| q_reach: highest damped Q | at least 200 | 867 | 2796 | 377 | 1742, 655, 382 | met, extracted |
-| q_step: largest 1/Q step, worst of 3 mismatch samples | at most 0.005 | 0.00312 | 0.00317 | 0.00384 | 0.00343, 0.00288, 0.00420 | met, extracted |
-| cmfb_margin: worse CMFB phase margin (deg) | at least 45 | 81.4 | 81.5 | 79.8 | 95.6, 94.0, 96.1 | met, extracted |
-| noise: input-referred at 2 MHz (nV/rtHz, from .noise) | at most 30 | 36.8 | 35.6 | 36.6 | 35.6, 35.0, 34.8 | missed after three attempts, pending |
+| tone_tt: -6.02 dBFS 2.000 MHz tone, error (dB) | within ±1 | -0.17 | | | -0.03 | met, extracted |
+| tone: the same at every corner (dB) | within ±1 | -0.17 | -0.50 | 0.09 | -0.03, -0.30, 0.21 | met, extracted |
+| supply_current (mA) | at most 0.9 at tt | 0.857 | | | 0.862 | met, extracted |
+| tune_top: centre at code 0 (MHz) | at least 2.15 | 2.612 | 2.180 | 3.209 | 2.871, 2.376, 3.560 | met, extracted |
+| tune_bottom: centre at code 511 (MHz) | at most 1.85 | 1.246 | 1.024 | 1.555 | 1.329, 1.087, 1.671 | met, extracted |
+| tune_step: largest step within 1.85 to 2.15 MHz (kHz) | at most 8 | 5.39 | 7.78 | 3.46 | 4.29, 6.48, 2.70 | met, extracted |
+| q_reach: highest damped Q | at least 200 | 532 | 3036 | 379 | 1742, 655, 382 | met, extracted |
+| q_step: largest 1/Q step, worst of 3 mismatch samples | at most 0.005 | 0.00315 | 0.00266 | 0.00382 | 0.00343, 0.00288, 0.00420 | met, extracted |
+| cmfb_margin: worse CMFB phase margin (deg) | at least 45 | 81.3 | 81.5 | 79.3 | 95.6, 94.0, 96.1 | met, extracted |
+| noise: input-referred at 2 MHz (nV/rtHz, from .noise) | at most 30 | 36.3 | 35.5 | 35.7 | 35.6, 35.0, 34.8 | missed after three attempts, pending |
 | dac_full_scale (the project's own): DAC drive over 0.96·Gm_in·V_FS | 0.95 to 1.05 | 1.000 | 0.981 | 1.014 | 1.000, 0.981, 1.014 | met (blocks on schematic) |
 | dac_full_scale_spread (the project's own): its sigma/mean over 12 samples at tt | at most 0.01 | 0.0056 | | | 0.0056 | met (blocks on schematic) |
 | agreement, sndr, cal_time, cal_loss | | | | | | pending: no model yet |
@@ -38,11 +38,11 @@ The figures of this version come from `signoff run signoff/pukres.toml` on commi
 
 The extraction costs the tuning range about 8 % at the top, because the bank's top-plate wiring adds 1.5 pF to node 2 at code 0 and the resonator's wiring adds about 1.1 pF to C1 as seen at the centre (20.76 against 19.72 pF in resonator_q at tt), and the larger bank unit (5 % more capacitance a unit, as Magic counts the MIM's own overlap) widens the steps. The Q steps needed the Q array to be redrawn (doc/notes/resonator-q-code-coupling.md), and the bank's thermometer units to be shielded (doc/notes/capbank-unit-alternation.md). The CMFB margin falls by about 15 degrees with the wiring capacitance and stays well clear of its row.
 
-The tone bench picks its own codes at each corner by a trim search over AC runs: the capacitor code nearest 2 MHz and the first damped Q code at least 0.0015 in 1/Q from the fitted zero (108 and 17 at tt, 27 and 24 at ss_cold, 252 and 14 at ff_hot). The supply current is 0.751 mA at ss_cold and 1.011 mA at ff_hot, where the row does not apply. The noise figure is an estimate from .noise with the loop open and the DAC static, since ngspice has no periodic noise analysis (doc/notes/noise-third-attempt.md says what it leaves out). The spectrum `doc/plots/tone_tt.png` is the bit stream of `make tone`'s own run at tt, drawn by `tools/spectrum.py`, on commit 88528d4, before the resonator's adaptive tails.
+The tone bench picks its own codes at each corner by a trim search over AC runs: the capacitor code nearest 2 MHz and the first damped Q code at least 0.0015 in 1/Q from the fitted zero (106 and 17 at tt, 27 and 24 at ss_cold, 247 and 13 at ff_hot). The supply current is 0.749 mA at ss_cold and 0.989 mA at ff_hot, where the row does not apply. The noise figure is an estimate from .noise with the loop open and the DAC static, since ngspice has no periodic noise analysis (doc/notes/noise-third-attempt.md says what it leaves out). The spectrum `doc/plots/tone_tt.png` is the bit stream of `make tone`'s own run at tt, drawn by `tools/spectrum.py`, on commit 88528d4, before the resonator's adaptive tails.
 
 ![Bit-stream spectrum of the tone run at tt](doc/plots/tone_tt.png)
 
-The noise row is missed by about 22 % after three recorded attempts. The third attempt took it from 43.6 to 35.6 nV/rtHz at tt on the schematic with a midpoint tail in gmin, degenerated DAC tails and quieter resonator injectors and bias filters, the extraction added 0.6 (36.2), and the resonator's adaptive tails add 0.6 more (36.8). What is left is mostly the resonator's degeneration resistors and loads, which alone come to 31 nV/rtHz with gmin's own resistor, pair and loads, so the row is out of reach of this architecture within the supply-current row and 1.62 V (doc/notes/noise-third-attempt.md).
+The noise row is missed by about 22 % after three recorded attempts. The third attempt took it from 43.6 to 35.6 nV/rtHz at tt on the schematic with a midpoint tail in gmin, degenerated DAC tails and quieter resonator injectors and bias filters, the extraction added 0.6 (36.2), and the resonator's adaptive tails add about 0.1 more (36.3). What is left is mostly the resonator's degeneration resistors and loads, which alone come to 31 nV/rtHz with gmin's own resistor, pair and loads, so the row is out of reach of this architecture within the supply-current row and 1.62 V (doc/notes/noise-third-attempt.md).
 
 ### Block benches
 
@@ -62,12 +62,12 @@ Each figure comes from `signoff sim signoff/pukres.toml BENCH --corner CORNER` w
 | gmin | Gm_in, small signal (uS) | 150.1 | 141.0 | 163.3 |
 | gmin | chord Gm at 200 mV peak differential (uS) | 144.8 | 136.4 | 157.4 |
 | gmin | DAC I1 drive over 0.96·Gm_in·V_FS (1 is exact full scale) | 1.000 | 0.981 | 1.014 |
-| resonator | gm1 and gm2 small-signal Gm (uS) | 247.0 | 228.1 | 273.2 |
-| resonator | input at which gm1's and gm2's incremental Gm is down 10 % (mV differential) | 639 | 589 | 666 |
-| resonator | node-1 conductance at Q code 31 (uS) | -19.4 | -18.8 | -20.0 |
-| resonator | node 1 / node 2 common mode (V) | 1.058 / 1.017 | 1.025 / 1.004 | 1.100 / 1.041 |
-| resonator | the resonator's own supply current at rest (uA) | 582 | 501 | 684 |
-| tone | node-1 / node-2 peak at -6 dBFS (mV differential) | 346 / 369 | 305 / 382 | 426 / 390 |
+| resonator | gm1 and gm2 small-signal Gm (uS) | 246.7 | 228.1 | 272.3 |
+| resonator | input at which gm1's and gm2's incremental Gm is down 10 % (mV differential) | 726 | 667 | 747 |
+| resonator | node-1 conductance at Q code 31 (uS) | -19.8 | -18.8 | -20.6 |
+| resonator | node 1 / node 2 common mode (V) | 1.055 / 1.013 | 1.025 / 1.004 | 1.089 / 1.028 |
+| resonator | the resonator's own supply current at rest (uA) | 577 | 501 | 669 |
+| tone | node-1 / node-2 peak at -6 dBFS (mV differential) | 328 / 348 | 305 / 383 | 405 / 362 |
 | bank | differential capacitance at code 0 / code 511 (pF) | 1.83 / 38.50 | 1.86 / 43.56 | 1.80 / 33.81 |
 | bank | mean step (fF differential) | 71.8 | 81.6 | 62.6 |
 | bank | largest step off the mean step (LSB, row bank_dnl) | 0.18 | 0.16 | 0.21 |
@@ -75,7 +75,7 @@ Each figure comes from `signoff sim signoff/pukres.toml BENCH --corner CORNER` w
 | resonator_q | C1 as seen at the centre, with wiring (pF) | 20.76 | 23.18 | 18.47 |
 | resonator_q | zero-damping Q code of the resonator alone (row q_zero_code) | 11.2 | 12.5 | 12.3 |
 
-gm1 and gm2 have adaptive tails: a small degenerated pair senses each transconductor's input and adds tail current at the midpoint as the input grows, so the falling side of the pair never starves. Their incremental Gm stays within 2 % of its small-signal value up to 0.45 V differential at every corner (the class-A pairs before fell 18 to 25 % there), which the sizing loop's SNDR budget shows is what the loop needs (doc/notes/resonator-sndr-budget.md). The 10 % point, 639, 589 and 666 mV, meets the 0.65 V of design review R19 at ff_hot only, so resonator_linearity stays in signoff/pending with these figures after four recorded attempts (doc/notes/resonator-linear-range.md). The comparator, DAC and gmin rows and the bank rows are unchanged by it. The resonator rows come from `make resonator` on commit d0fe874 at tt and on ed527bb (the same cell) at ss_cold and ff_hot.
+gm1 and gm2 have adaptive tails: a small degenerated pair senses each transconductor's input and adds tail current at the midpoint as the input grows, so the falling side of the pair never starves. Their incremental Gm stays within 1.2 % of its small-signal value up to 0.45 V differential at every corner (the class-A pairs before fell 18 to 25 % there), which the sizing loop's SNDR budget shows is what the loop needs (doc/notes/resonator-sndr-budget.md), and the 10 % point, 726, 667 and 747 mV, clears the 0.65 V of design review R19 at every corner. Mismatch still moves it: six samples at tt put it between 537 and 745 mV, so resonator_linearity stays in signoff/pending with that figure after four recorded attempts (doc/notes/resonator-linear-range.md). The comparator, DAC, gmin and bank rows are unchanged by it. The resonator rows come from `make resonator` at each corner on commit ad8f71c.
 
 ### Mismatch, supply and temperature
 
