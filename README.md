@@ -129,7 +129,7 @@ The crossings above ran on the schematic. With both blocks drawn and the resonat
 
 ### Runs that cover design-review findings
 
-- Idle runs (`signoff sim signoff/pukres.toml idle --corner tt,ss_cold,ff_hot`, input at rest, Q code 0, the capacitor code nearest 2 MHz): over 256 clocks after 128 of settling the bit stream toggles 46, 42 and 46 times with the dither on and 47, 62 and 26 times with it off at tt, ss_cold and ff_hot, and the fs/4 amplitude of the Hann-windowed stream is 0.0031, 0.0031 and 0.0024 of full scale with the dither on. The stream neither sticks (R1) nor locks into alternating bits (case C1) at these corners.
+- Idle runs (`signoff sim signoff/pukres.toml idle --corner tt,ss_cold,ff_hot`, commit 661044f, input at rest, Q code 0, the capacitor code nearest 2 MHz): over 256 clocks after 128 of settling the bit stream toggles 46, 42 and 42 times with the dither on and 47, 63 and 28 times with it off at tt, ss_cold and ff_hot, and the fs/4 amplitude of the Hann-windowed stream is 0.0031, 0.0034 and 0.0016 of full scale with the dither on. The stream neither sticks (R1) nor locks into alternating bits (case C1) at these corners.
 - Start-up (`make startup`, records/pukres_records.toml, about 20 minutes a run): from a supply ramped from 0 V with every node at zero, input at rest and the dither off, the core reaches its operating point at tt, ss_cold and ff_hot on nominal samples, with node-1 and node-2 common modes of 1.034 / 0.995, 1.096 / 1.034 and 1.039 / 0.985 V after 100 us and the bit stream toggling. On the way it passes through the resonator's common-mode latch for about 30 us while the bias filters settle, and started in that latch with the supply up it returns within 8.2 us at tt and 9.7 us at ss_cold (doc/notes/power-up-latch.md). The ss_cold nominal and latch runs were made on the drawn resonator before its Q switches moved, with the bank on its schematic; tt and ff_hot were run again on this version. With 3 mismatch samples at ss_cold on this version (`signoff sim records/pukres_records.toml startup --corner ss_cold --samples 3`) every sample reaches its common modes (node 1 1.04 to 1.12 V, node 2 0.98 to 1.07 V, gm2's tail 0.22 to 0.27 V), but in two of them the bit stream is stuck over the last 40 clocks with node 2 held at -0.11 and +0.11 V differential. The DC block leaves the comparator with only its offset at rest, and a damped resonator gives the loop nothing to toggle on. The same three samples with the dither on, from a scratch copy of the deck with the dither as a pattern of period three clocks (not kept in the tree), toggle 6 to 7 times in 40 clocks with a node-2 swing of 253 to 272 mV. Calibration runs with the dither on, and a dump with no transition is invalid (R1), so the stuck idle stream is expected. With 3 mismatch samples at tt and ff_hot every sample reaches its common modes (node 1 1.01 to 1.04 V, node 2 0.95 to 1.04 V) and toggles 8 to 40 times in 40 clocks, where 40 is the alternating pattern of case C1 at rest. Started in the latch at ff_hot (`startup_latch`, this version) the core returns within 4.0 us. No run kept the latch.
 - Operating point at ss_cold (`make op`, 277 analog transistors of the core, commit 277fde1): 139 strong-inversion devices are saturated, the smallest margins being 47 mV (a knee sink of gm1's adaptive tail) and 113 mV (gmin's tail units), and 23 weak-inversion devices are saturated. In triode are gm2's other knee sink, whose rectifying node the static DAC's node offset leaves at ground as the rectifier intends, and two NMOS of the SR latch, which the AC operating point leaves balanced at mid-rail because the clock is held low there. The 112 devices that are off are switches, unused bits and the idle half of each adaptive tail's rectifier. `op_report.txt` in the run folder lists each device.
 

@@ -16,20 +16,19 @@ With the class-A transconductors (the resonator cell of commit 8769ae8, run with
 
 The spread between tones is several dB even for the linear loop, whose worst tone is 2.002 MHz, so a single tone says little about a change of a dB or two. The transistor loop gave 46.1 dB at 2.004 MHz and tt with the resonator and bank extracted (`make sndr`, README), which the loop with the measured effects matches, and gm1 and gm2 are nearly all of the loss. The DAC's unequal edges and the Q pair cost nothing that the tones can resolve.
 
-With the adaptive tails (resonator-linear-range.md):
+With the adaptive tails as resized (resonator-linear-range.md), from the resonator bench on commit ad8f71c:
 
 | Effect | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | linear | 53.9 to 59.0 | 53.9 to 59.0 | 53.9 to 59.0 |
-| gm2 as measured | 54.5 to 60.2 | 56.3 to 58.2 | 49.6 to 57.5 |
-| gm1 as measured | 53.0 to 57.3 | 55.2 to 60.1 | 54.5 to 57.6 |
-| node 1 at Q code 16 as measured | 52.0 to 60.2 | 53.5 to 59.4 | 54.1 to 60.0 |
+| gm2 as measured | 56.2 to 60.2 | 54.1 to 59.8 | 55.0 to 60.1 |
+| gm1 as measured | 57.4 to 59.5 | 56.9 to 59.5 | 54.1 to 61.5 |
+| node 1 at Q code 16 as measured | 53.0 to 57.8 | 53.5 to 59.4 | 53.5 to 58.5 |
 | DAC rise against fall | 53.9 to 59.0 | 54.1 to 60.0 | 53.9 to 61.4 |
-| gm1 and gm2 as measured | 54.2 to 56.4 | 53.1 to 59.8 | 49.5 to 55.5 |
-| all of them | 50.2 to 60.9 | 54.5 to 59.9 | 48.7 to 53.0 |
+| gm1 and gm2 as measured | 56.1 to 58.7 | 53.5 to 55.5 | 56.7 to 60.8 |
+| all of them | 53.6 to 56.5 | 52.2 to 53.9 | 56.3 to 57.1 |
 
-
-gm2 at ff_hot, whose incremental Gm rises 1.7 % by 0.3 V, is the largest effect left.
+The measured transconductors now cost the loop about what the tones scatter by. The Q pair at code 16 is the largest effect left at tt.
 
 ## Flatness, not the 10 % point
 
