@@ -119,18 +119,20 @@ The crossings above ran on the schematic. With both blocks drawn and the resonat
 
 ### Transistor SNDR
 
-`make sndr` (records/pukres_records.toml, tools/sndr_bench.py) runs the transistor loop at tt with -6 dBFS at 2.004 MHz for 4,096 clocks after 2,048, at the codes of the trim search, and sums the in-band residual after fitting and removing the tone. The specification judges SNDR on the model, so this is a check that the transistors do not fall short unseen. They do: every run is below the row's 54 dB, and the extracted core reads 46.1 dB. One tone over 4,096 clocks scatters by about a dB, and the runs differ in their Q code and node swing (363 against 342 mV on node 2), close to where gm1 and gm2 compress (350 mV), so we take the transconductors' compression (R19) as the likely cause. It has not been isolated, and the gap stands in signoff/pending as transistor_sndr.
+`make sndr` (records/pukres_records.toml, tools/sndr_bench.py) runs the transistor loop at tt with -6 dBFS at 2.004 MHz for 4,096 clocks after 2,048, at the codes of the trim search, and sums the in-band residual after fitting and removing the tone. The specification judges SNDR on the model, so this is a check that the transistors do not fall short unseen. With class-A transconductors every run was below the row's 54 dB, down to 46.1 dB on the extracted core, and the sizing loop with the measured transfers put nearly all of the loss on gm1 and gm2 (doc/notes/resonator-sndr-budget.md). With the adaptive tails the schematic reads 54.8 dB. One tone over 4,096 clocks scatters by a few dB (the ideal sizing loop, `python3 model/loop.py sndr --q 400 --frequency F`, gives 53.9 to 62.1 dB over eight tones from 2.000 to 2.008 MHz), so these runs show the transconductors' share, not a margin.
 
 | Version | Codes | In-band SNDR (dB) |
 |---|---|---|
-| First cut (before the changes of this version) | 135, 21 | 50.8 |
-| This version before the Q units were made 1.35 times stronger (commit 712f970) | 148, 19 | 47.2 |
-| This version, resonator and bank extracted (run on commit 357db51) | 113, 16 | 46.1 |
+| First cut | 135, 21 | 50.8 |
+| Class-A pairs before the Q units were made 1.35 times stronger (commit 712f970) | 148, 19 | 47.2 |
+| Class-A pairs, resonator and bank extracted (commit 357db51) | 113, 16 | 46.1 |
+| Adaptive tails, schematic (commit 661044f) | 154, 16 | 54.8 |
+EXTRACTED_ROW
 
 ### Runs that cover design-review findings
 
 - Idle runs (`signoff sim signoff/pukres.toml idle --corner tt,ss_cold,ff_hot`, commit 661044f, input at rest, Q code 0, the capacitor code nearest 2 MHz): over 256 clocks after 128 of settling the bit stream toggles 46, 42 and 42 times with the dither on and 47, 63 and 28 times with it off at tt, ss_cold and ff_hot, and the fs/4 amplitude of the Hann-windowed stream is 0.0031, 0.0034 and 0.0016 of full scale with the dither on. The stream neither sticks (R1) nor locks into alternating bits (case C1) at these corners.
-- Start-up (`make startup`, records/pukres_records.toml, about 20 minutes a run): from a supply ramped from 0 V with every node at zero, input at rest and the dither off, the core reaches its operating point at tt, ss_cold and ff_hot on nominal samples, with node-1 and node-2 common modes of 1.034 / 0.995, 1.096 / 1.034 and 1.039 / 0.985 V after 100 us and the bit stream toggling. On the way it passes through the resonator's common-mode latch for about 30 us while the bias filters settle, and started in that latch with the supply up it returns within 8.2 us at tt and 9.7 us at ss_cold (doc/notes/power-up-latch.md). The ss_cold nominal and latch runs were made on the drawn resonator before its Q switches moved, with the bank on its schematic; tt and ff_hot were run again on this version. With 3 mismatch samples at ss_cold on this version (`signoff sim records/pukres_records.toml startup --corner ss_cold --samples 3`) every sample reaches its common modes (node 1 1.04 to 1.12 V, node 2 0.98 to 1.07 V, gm2's tail 0.22 to 0.27 V), but in two of them the bit stream is stuck over the last 40 clocks with node 2 held at -0.11 and +0.11 V differential. The DC block leaves the comparator with only its offset at rest, and a damped resonator gives the loop nothing to toggle on. The same three samples with the dither on, from a scratch copy of the deck with the dither as a pattern of period three clocks (not kept in the tree), toggle 6 to 7 times in 40 clocks with a node-2 swing of 253 to 272 mV. Calibration runs with the dither on, and a dump with no transition is invalid (R1), so the stuck idle stream is expected. With 3 mismatch samples at tt and ff_hot every sample reaches its common modes (node 1 1.01 to 1.04 V, node 2 0.95 to 1.04 V) and toggles 8 to 40 times in 40 clocks, where 40 is the alternating pattern of case C1 at rest. Started in the latch at ff_hot (`startup_latch`, this version) the core returns within 4.0 us. No run kept the latch.
+- Start-up (`make startup`, records/pukres_records.toml, about 20 minutes a run, commit 661044f): from a supply ramped from 0 V with every node at zero, input at rest and the dither off, the core reaches its operating point at tt, ss_cold and ff_hot on nominal samples, with node-1 and node-2 common modes of 1.063 / 1.022, 1.118 / 1.034 and 1.097 / 1.042 V after 100 us and the bit stream toggling 16, 8 and 16 times in the last 40 clocks. Started in the resonator's common-mode latch with the supply up (`startup_latch`), it returns within 0.66, 0.99 and 0.36 us, against 8.2, 9.7 and 4.0 us for the class-A resonator, because the adaptive tails hand their extra current back to the drains' node (doc/notes/power-up-latch.md). At ss_cold the idle stream returned from the latch alternates 1,0,1,0 (40 toggles in 40 clocks, node 2 at 55 mV), the lock of case C1 that the calibration's dither and invalid-dump rule must break. With 3 mismatch samples at ss_cold (`signoff sim records/pukres_records.toml startup --corner ss_cold --samples 3`) every sample reaches its common modes (node 1 1.08 to 1.17 V, node 2 1.00 to 1.06 V). One sample's bit stream is stuck with the dither off, node 2 held at 0.12 V differential, as two of three were with the class-A resonator: the DC block leaves the comparator only its offset at rest, calibration runs with the dither on, and a dump with no transition is invalid (R1). Mismatch samples at tt and ff_hot were run only on the class-A resonator (commit 357db51), where each reached its common modes. No run kept the latch.
 - Operating point at ss_cold (`make op`, 277 analog transistors of the core, commit 277fde1): 139 strong-inversion devices are saturated, the smallest margins being 47 mV (a knee sink of gm1's adaptive tail) and 113 mV (gmin's tail units), and 23 weak-inversion devices are saturated. In triode are gm2's other knee sink, whose rectifying node the static DAC's node offset leaves at ground as the rectifier intends, and two NMOS of the SR latch, which the AC operating point leaves balanced at mid-rail because the clock is held low there. The 112 devices that are off are switches, unused bits and the idle half of each adaptive tail's rectifier. `op_report.txt` in the run folder lists each device.
 
 ## Layout

@@ -7,3 +7,5 @@ In the whole core the state is passed through at power-up but not kept. `make st
 Started in the latched state with the supply and bias already up (`startup_latch`), the core returns to its operating point within 8.2 us at tt and 9.7 us at ss_cold.
 
 The calibration must therefore not start before the bias has settled, 100 us after the supply is up. With 3 mismatch samples at ss_cold every sample reached its common modes by 100 us, and two of them had a stuck bit stream with the input at rest and the dither off, which the dither cleared. With 3 samples at tt and ff_hot every sample reached its common modes too, and started in the latch at ff_hot the core returned within 4.0 us. No run kept the latch. At the crossing at ff, 1.98 V, -40 C with res and cap low, the AC operating point of the class-A core landed in it; with the resonator's adaptive tails it lands on the working state, and no start-up run has been made there. If one does, a switch across each bias filter resistor, closed while rst_n is low, would settle the bias nets in about a microsecond at their proper ratios, and the node-2 injectors' range would have to exceed gm1's tail current less the node-2 loads.
+
+With the resonator's adaptive tails (commit 661044f) the core still reaches its operating point from power-up at tt, ss_cold and ff_hot on nominal samples, and started in the latch it returns within 0.66, 0.99 and 0.36 us. The tails mirror their extra current back onto the drains' node, which takes part of the load off node 2's injectors while the state breaks up.
