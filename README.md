@@ -36,7 +36,7 @@ The figures of this version come from `signoff run signoff/pukres.toml` on commi
 | agreement, sndr, cal_time, cal_loss | | | | | | pending: no model yet |
 | logic_bench, logic_reset, flow rows | | | | | | pending: no calibration logic yet |
 
-The extraction costs the tuning range about 8 % at the top, because the bank's top-plate wiring adds 1.5 pF to node 2 at code 0 and the resonator's wiring adds about 1.1 pF to C1 as seen at the centre (20.76 against 19.72 pF in resonator_q at tt), and the larger bank unit (5 % more capacitance a unit, as Magic counts the MIM's own overlap) widens the steps. The Q steps needed the Q array to be redrawn (doc/notes/resonator-q-code-coupling.md), and the bank's thermometer units to be shielded (doc/notes/capbank-unit-alternation.md). The CMFB margin falls by about 15 degrees with the wiring capacitance and stays well clear of its row.
+The extraction costs the tuning range about 8 % at the top, because the bank's top-plate wiring adds 1.5 pF to node 2 at code 0 and the resonator's wiring adds about 1.1 pF to C1 as seen at the centre (20.75 against 19.72 pF in resonator_q at tt), and the larger bank unit (5 % more capacitance a unit, as Magic counts the MIM's own overlap) widens the steps. The Q steps needed the Q array to be redrawn (doc/notes/resonator-q-code-coupling.md), and the bank's thermometer units to be shielded (doc/notes/capbank-unit-alternation.md). The CMFB margin falls by about 15 degrees with the wiring capacitance and stays well clear of its row.
 
 The tone bench picks its own codes at each corner by a trim search over AC runs: the capacitor code nearest 2 MHz and the first damped Q code at least 0.0015 in 1/Q from the fitted zero (106 and 17 at tt, 27 and 24 at ss_cold, 247 and 13 at ff_hot). The supply current is 0.749 mA at ss_cold and 0.989 mA at ff_hot, where the row does not apply. The noise figure is an estimate from .noise with the loop open and the DAC static, since ngspice has no periodic noise analysis (doc/notes/noise-third-attempt.md says what it leaves out). The spectrum `doc/plots/tone_tt.png` is the bit stream of `make tone`'s own run at tt, drawn by `tools/spectrum.py`, on commit 2ef96e3.
 
@@ -71,9 +71,9 @@ Each figure comes from `signoff sim signoff/pukres.toml BENCH --corner CORNER` w
 | bank | differential capacitance at code 0 / code 511 (pF) | 1.83 / 38.50 | 1.86 / 43.56 | 1.80 / 33.81 |
 | bank | mean step (fF differential) | 71.8 | 81.6 | 62.6 |
 | bank | largest step off the mean step (LSB, row bank_dnl) | 0.18 | 0.16 | 0.21 |
-| resonator_q | centre of the resonator alone, node 2 loaded with 10.9 pF (MHz) | 1.945 | 1.636 | 2.363 |
-| resonator_q | C1 as seen at the centre, with wiring (pF) | 20.76 | 23.18 | 18.47 |
-| resonator_q | zero-damping Q code of the resonator alone (row q_zero_code) | 11.2 | 12.5 | 12.3 |
+| resonator_q | centre of the resonator alone, node 2 loaded with 10.9 pF (MHz) | 1.944 | 1.636 | 2.354 |
+| resonator_q | C1 as seen at the centre, with wiring (pF) | 20.75 | 23.18 | 18.48 |
+| resonator_q | zero-damping Q code of the resonator alone (row q_zero_code) | 10.2 | 12.5 | 10.5 |
 
 gm1 and gm2 have adaptive tails: a small degenerated pair senses each transconductor's input and adds tail current at the midpoint as the input grows, so the falling side of the pair never starves. Their incremental Gm stays within 1.2 % of its small-signal value up to 0.45 V differential at every corner (the class-A pairs before fell 18 to 25 % there), which the sizing loop's SNDR budget shows is what the loop needs (doc/notes/resonator-sndr-budget.md), and the 10 % point, 726, 667 and 747 mV, clears the 0.65 V of design review R19 at every corner. Mismatch still moves it: six samples at tt put it between 537 and 745 mV, so resonator_linearity stays in signoff/pending with that figure after four recorded attempts (doc/notes/resonator-linear-range.md). The comparator, DAC, gmin and bank rows are unchanged by it. The resonator rows come from `make resonator` at each corner on commit ad8f71c.
 
@@ -142,7 +142,7 @@ The resonator and the capacitor bank are drawn by short Magic Tcl scripts, which
 
 | Block | Script | Area (um2) | Drawn devices | Matching | Own row |
 |---|---|---|---|---|---|
-| pukres_resonator | layout/pukres_resonator.tcl | 117,259 | 199 MOS (fingers and dummies), 202 res_high_po segments, 60 MIM | gm1 and gm2 pairs in ten 30 um fingers a side, ABBA with flipped neighbours and end dummies; tails as two 28-finger arrays, ABBA and mirrored; loads and their source resistors interleaved ABBA with end dummies; Q pair ABBA, each Q switch between its two resistor halves; C1 and C2 as unit arrays with a shared dummy ring | q_zero_code: 10.6, 13.0 and 9.9 at tt, ss_cold and ff_hot (4 to 24, 3 samples, worst 9.87) |
+| pukres_resonator | layout/pukres_resonator.tcl | 117,035 | 295 MOS (fingers and dummies), 222 res_high_po segments, 60 MIM | gm1 and gm2 pairs in ten 30 um fingers a side, ABBA with flipped neighbours and end dummies; tails as 25 fingers each in two cells around one empty finger place, t1 and t2 alternating with equal centroids; adaptive tails with each matched pair in one orientation and end dummies, PMOS mirrors beside their copies; loads and their source resistors interleaved ABBA with end dummies; Q pair ABBA, each Q switch between its two resistor halves; C1 and C2 as unit arrays with a shared dummy ring | q_zero_code: 10.2, 12.5 and 10.5 at tt, ss_cold and ff_hot (4 to 24; with 3 samples, worst 9.89) |
 | pukres_capbank | layout/pukres_capbank.tcl | 186,181 | 1,156 MIM (134 of them dummies), 66 MOS | one unit cell (p and n MIM of an LSB) arrayed 16 columns by 32 rows in a dummy ring; thermometer units in mirrored column pairs, b5 and b4 split over the two centre columns, b3 to b0 at the foot of the centre columns beside their switches; p and n sides alternating by column, with vss and top-plate shields in the gaps | bank_dnl: 0.18, 0.16 and 0.21 (at most 0.5, 3 samples, worst 0.20) |
 
 ![Resonator layout](doc/plots/layout_pukres_resonator.png) ![Capacitor bank layout](doc/plots/layout_pukres_capbank.png)
