@@ -79,7 +79,7 @@ gm1 and gm2 have adaptive tails: a small degenerated pair senses each transcondu
 
 ### Mismatch, supply and temperature
 
-These runs are records outside CI, each with fixed seeds, on the schematic.
+These runs are records outside CI, each with fixed seeds, on the schematic. The resonator row and the Q-against-supply row were run on this version, the others on the class-A resonator before its adaptive tails.
 
 | What | Command | Result |
 |---|---|---|
@@ -87,8 +87,8 @@ These runs are records outside CI, each with fixed seeds, on the schematic.
 | DAC, 5 samples | `signoff sim signoff/pukres.toml dac --corner tt,ss_cold,ff_hot --samples 5` | I2/I1 sigma 0.0013 to 0.0014, node-1 differential error sigma 0.17 to 0.24 %, node-2 0.03 to 0.06 %, dither 32.6 to 42.8 mV (doc/notes/dac-mismatch.md) |
 | Full scale, 12 samples | row dac_full_scale_spread | sigma/mean 0.56, 0.61 and 0.53 % |
 | Bank, 3 samples at tt | `signoff sim signoff/pukres.toml tuning --corner tt --samples 3` | step at a thermometer transition within 0.6 to 1.1 % of the eight steps around it (`msb_step_error_max`) |
-| Resonator at ss_cold, 5 samples | `signoff sim signoff/pukres.toml resonator --corner ss_cold --samples 5` | node-1 common mode 0.955 to 1.033 V, node-2 0.945 to 1.009 V; injectors 12 to 20 uA a side with 40 to 63 % of their loop's tail on the control side, well inside their range |
-| Q against supply at tt | `signoff sim signoff/pukres.toml qtune --corner tt --at vdd=1.7,1.8,1.9 --samples 0` | fitted zero-damping code 16.3, 15.4 and 15.0 at 1.7, 1.8 and 1.9 V (the first cut's triode units moved about 2.4 codes per 100 mV); code 14, picked at 1.8 V, stays damped at both ends |
+| Resonator at ss_cold, 5 samples | `signoff sim signoff/pukres.toml resonator --corner ss_cold --samples 5 --schematic`, commit 2ef96e3 | node-1 common mode 1.001 to 1.064 V, node-2 0.939 to 1.058 V; injectors 10 to 17 uA a side with 33 to 57 % of their loop's tail on the control side; 10 % point of gm1 and gm2 432 to 685 mV (667 nominal), so mismatch, not the corner, now sets the resonator's linear range (resonator_linearity in signoff/pending) |
+| Q against supply at tt | `signoff sim signoff/pukres.toml qtune --corner tt --at vdd=1.7,1.8,1.9 --samples 0 --schematic`, commit 2ef96e3 | fitted zero-damping code 17.7, 16.9 and 16.6 at 1.7, 1.8 and 1.9 V (16.3, 15.4 and 15.0 with the class-A resonator; the first cut's triode units moved about 2.4 codes per 100 mV), so every code up to 16 stays damped over the range |
 | Q against temperature at tt | `signoff sim signoff/pukres.toml qtune --corner tt --at temp=-3,27,57 --samples 0` | zero-damping code 14.6, 15.4 and 16.5 at -3, 27 and 57 C; code 14 stays damped at both ends |
 
 ### Crossings of the specification's ranges

@@ -26,4 +26,4 @@ The resonator bench (`signoff sim signoff/pukres.toml resonator --corner tt,ss_c
 
 The 10 % point then fell short at ss_cold and tt, and ff_hot expanded by 1.7 % at mid swing. Two causes: the tail copies left saturation on the midpoint's 0.2 V at ss_cold, and at ff_hot the L=1 PMOS copies, at a larger vsd than their diodes, outgrew the knee's 5 % and left 6 to 10 uA of extra current flowing at rest. The PMOS mirrors are now W=8 L=2, the degenerated diodes and all their copies W=2 (same ratios), and the diodes' degeneration 46 kOhm in place of 60. The resonator bench reads Gm of 246.7, 228.1 and 272.3 uS, the 10 % point at 726, 667 and 747 mV, and the incremental Gm within -0.6 to +0.9, -1.2 to +1.2 and -0.5 to +0.2 % up to 0.45 V at tt, ss_cold and ff_hot, for both transconductors. The sizing loop gives 56.1 to 58.7 dB at tt, 53.5 to 55.5 dB at ss_cold and 56.7 to 60.8 dB at ff_hot over the three tones. The tone bench at tt on the schematic reads 0.044 dB of tone error and 0.863 mA of supply, and the noise bench 35.7 nV/rtHz.
 
-Mismatch still decides the flatness. Six samples at tt (`--samples 6`) put the 10 % point between 537 and 745 mV and the incremental Gm as low as -7.6 % on the worse side, against 493 to 661 mV and -8.2 % with the former sizes and the same seeds. The m=6 copies take one draw, which overstates their share.
+Mismatch still decides the flatness. Six samples at tt (`--samples 6`) put the 10 % point between 537 and 745 mV and the incremental Gm as low as -7.6 % on the worse side, against 493 to 661 mV and -8.2 % with the former sizes and the same seeds. The m=6 copies take one draw, which overstates their share. Five samples at ss_cold (`signoff sim signoff/pukres.toml resonator --corner ss_cold --samples 5 --schematic`, commit 2ef96e3) put it between 432 and 685 mV. A larger knee or larger mirror devices would trade flatness at rest against that spread; neither has been tried.
