@@ -36,7 +36,7 @@ The figures of this version come from `signoff run signoff/pukres.toml` on commi
 | agreement, sndr, cal_time, cal_loss | | | | | | pending: no model yet |
 | logic_bench, logic_reset, flow rows | | | | | | pending: no calibration logic yet |
 
-The extraction costs the tuning range about 8 % at the top, because the bank's top-plate wiring adds 1.5 pF to node 2 at code 0 and the resonator's wiring adds about 1.1 pF to C1 as seen at the centre (20.75 against 19.72 pF in resonator_q at tt), and the larger bank unit (5 % more capacitance a unit, as Magic counts the MIM's own overlap) widens the steps. The Q steps needed the Q array to be redrawn (doc/notes/resonator-q-code-coupling.md), and the bank's thermometer units to be shielded (doc/notes/capbank-unit-alternation.md). The CMFB margin falls by about 15 degrees with the wiring capacitance and stays well clear of its row.
+The extraction costs the tuning range about 9 % at the top, because the bank's top-plate wiring adds 1.5 pF to node 2 at code 0 and the resonator's wiring adds about 1.1 pF to C1 as seen at the centre (20.75 against 19.72 pF in resonator_q at tt), and the larger bank unit (5 % more capacitance a unit, as Magic counts the MIM's own overlap) widens the steps. The Q steps needed the Q array to be redrawn (doc/notes/resonator-q-code-coupling.md), and the bank's thermometer units to be shielded (doc/notes/capbank-unit-alternation.md). The CMFB margin falls by about 15 degrees with the wiring capacitance and stays well clear of its row.
 
 The tone bench picks its own codes at each corner by a trim search over AC runs: the capacitor code nearest 2 MHz and the first damped Q code at least 0.0015 in 1/Q from the fitted zero (106 and 17 at tt, 27 and 24 at ss_cold, 247 and 13 at ff_hot). The supply current is 0.749 mA at ss_cold and 0.989 mA at ff_hot, where the row does not apply. The noise figure is an estimate from .noise with the loop open and the DAC static, since ngspice has no periodic noise analysis (doc/notes/noise-third-attempt.md says what it leaves out). The spectrum `doc/plots/tone_tt.png` is the bit stream of `make tone`'s own run at tt, drawn by `tools/spectrum.py`, on commit 2ef96e3.
 
