@@ -10,7 +10,7 @@ TONE_SETTLE ?= 128
 TONE_WINDOW ?= 512
 TONE_PLOT ?= doc/plots/tone_$(CORNER).png
 
-.PHONY: all tone test pytest signoff pending gds layout_plots bank resonator_q tuning qtune noise cmfb comparator dac resonator idle op sndr startup corners crossings comparator_offset clean
+.PHONY: all tone test pytest signoff pending gds layout_plots bank resonator_q resonator_hd resonator_range tuning qtune noise cmfb comparator dac resonator idle op sndr startup corners crossings comparator_offset clean
 
 all: tone
 
@@ -45,8 +45,11 @@ MERGED := $(DRAWN:%=build/merged/%.spice)
 
 gds: $(GDS) $(MERGED)
 
+# The resonator's own configuration simulates the merged netlist too, so it extracts without it.
+EXTRACT_VARS_pukres_resonator := -D merged=
+
 build/merged/%.spice: build/gds/%.gds cells/%.spice tools/merge_parallel.py
-	signoff extract signoff/$*.toml $*
+	signoff extract signoff/$*.toml $* $(EXTRACT_VARS_$*)
 	$(PYTHON) tools/merge_parallel.py build/extracted/$*.spice $@
 
 build/gds/%.gds: layout/%.tcl
@@ -76,8 +79,12 @@ op: gds
 bank: gds
 	signoff sim signoff/pukres_capbank.toml bank --corner $(CORNER)
 
-resonator_q: gds
-	signoff sim signoff/pukres_resonator.toml resonator_q --corner $(CORNER)
+resonator_q resonator_hd: gds
+	signoff sim signoff/pukres_resonator.toml $@ --corner $(CORNER)
+
+# gm1 and gm2 at 2 MHz to 1.0 V on the drawn resonator, 12 mismatch samples, outside CI
+resonator_range: gds
+	signoff sim records/resonator_records.toml resonator_range --corner tt,ss_cold --samples 12
 
 # the sizing loop's SNDR with the resonator's and the DAC's measured large-signal effects, at tt
 sndr_budget: gds

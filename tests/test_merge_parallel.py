@@ -22,7 +22,7 @@ def test_fingers_merge_with_their_junction_areas(tmp_path):
     # X1 is X0 flipped: its drain area is X0's source area
     finger = found["X0"].split()
     assert finger[1:5] == ["d", "g", "s", "vss"] or finger[1:5] == ["s", "g", "d", "vss"]
-    assert "m=2" in finger
+    assert "m=2" in finger and "mult=2" in finger
     params = dict(word.split("=") for word in finger if "=" in word)
     assert float(params["ad"]) + float(params["as"]) == 3.5
     assert "X1" not in found
@@ -30,7 +30,7 @@ def test_fingers_merge_with_their_junction_areas(tmp_path):
 
 def test_other_sizes_stay_apart_and_dummies_go(tmp_path):
     found = devices(merged(tmp_path))
-    assert "X3" in found and "m=" not in found["X3"]
+    assert "X3" in found and "m=" not in found["X3"] and "mult=" not in found["X3"]
     assert "X2" not in found and "X6" not in found
 
 

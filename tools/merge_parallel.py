@@ -3,9 +3,10 @@
 
 signoff's extraction keeps every drawn finger and MIM unit as a device of its own, which makes
 the modulator's transient runs about three times longer than on the schematic. Devices of one
-model and size on the same nets are merged here into one with m (and mult = m on a MIM, which
-the kit sizes its mismatch by), and shorted dummies are dropped. Wiring capacitors are kept.
-A merged device takes one mismatch draw for all of its fingers, as the schematic's m does.
+model and size on the same nets are merged here into one with m, and shorted dummies are
+dropped. Wiring capacitors are kept. A merged device takes one mismatch draw for all of its
+fingers, so it is given mult = m as well, which the kit divides that draw by: the spread of the
+whole then equals that of its fingers drawn apart.
 """
 
 import re
@@ -84,6 +85,8 @@ def merge(lines):
         if TRANSISTOR.match(model):
             words += [f"{side}={group['areas'][side] / count:.6g}" for side in ("ad", "pd", "as", "ps")]
             words += [f"w={width}", f"l={length}"]
+            if count > 1:
+                words.append(f"mult={count}")
         else:
             words += [f"l={length}", f"w={width}", f"mult={count}"]
         if count > 1:

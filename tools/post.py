@@ -114,6 +114,71 @@ def resonator_q(run_dir: Path) -> None:
     print(f"q_code_zero = {code + inv_q[code] / (inv_q[code] - inv_q[code + 1]):.3f}")
 
 
+def resonator_hd(run_dir: Path) -> None:
+    # the last two cycles of each run, on a uniform grid, one DFT bin a harmonic
+    frequency, cycles = 2e6, 2
+    small = np.loadtxt(run_dir / "resonator_hd_gm.txt", ndmin=2)
+    if small.shape != (1, 3):
+        raise ValueError("resonator_hd_gm.txt: expected one frequency and two Gm")
+    gm = {"gm1": small[0, 1], "gm2": small[0, 2]}
+    fundamental, third = {}, {}
+    for amplitude in (300, 430, 500):
+        time, currents = read_tran(run_dir / f"resonator_hd_{amplitude}.txt", 2)
+        start = time[-1] - cycles / frequency
+        if start < 0.5 * time[-1]:
+            raise ValueError(f"{amplitude} mV: {time[-1] * 1e6:.2f} us is too short to settle")
+        grid = start + np.arange(1000 * cycles) / (1000 * frequency)
+        phase = 2 * np.pi * frequency * (grid - start)
+        for name, current in zip(("gm1", "gm2"), currents.T):
+            samples = np.interp(grid, time, current)
+            fundamental[name, amplitude], third[name, amplitude] = (
+                2 * abs(np.mean(samples * np.exp(-1j * k * phase))) for k in (1, 3))
+
+    for name in ("gm1", "gm2"):
+        print(f"{name}_gm_us = {gm[name] * 1e6:.2f}")
+        for amplitude in (300, 430, 500):
+            compression = fundamental[name, amplitude] / (gm[name] * amplitude * 1e-3) - 1
+            print(f"{name}_hd3_{amplitude}_pct = {100 * third[name, amplitude] / fundamental[name, amplitude]:.4f}")
+            print(f"{name}_compression_{amplitude}_pct = {100 * compression:.3f}")
+    worst = max(third[name, 430] / fundamental[name, 430] for name in ("gm1", "gm2"))
+    print(f"hd3_430_pct = {100 * worst:.4f}")
+
+
+def resonator_range(run_dir: Path) -> None:
+    # The in-phase harmonics of one cycle at 1.0 V give the memoryless transfer as a Chebyshev
+    # series: with v = A cos(theta), sum c_k cos(k theta) is sum c_k T_k(v / A).
+    frequency, amplitude, cycles = 2e6, 1.0, 2
+    small = np.loadtxt(run_dir / "resonator_range_gm.txt", ndmin=2)
+    if small.shape != (1, 3):
+        raise ValueError("resonator_range_gm.txt: expected one frequency and two Gm")
+    time, currents = read_tran(run_dir / "resonator_range_1000.txt", 2)
+    start = time[-1] - cycles / frequency
+    if start < 0.5 * time[-1]:
+        raise ValueError(f"{time[-1] * 1e6:.2f} us is too short to settle")
+    grid = start + np.arange(1000 * cycles) / (1000 * frequency)
+    theta = 2 * np.pi * frequency * (grid - start) - np.pi / 2
+    volts = np.linspace(-amplitude, amplitude, 401)
+    worst = amplitude
+    for column, name in enumerate(("gm1", "gm2")):
+        samples = np.interp(grid, time, currents[:, column])
+        series = np.polynomial.chebyshev.Chebyshev(
+            [2 * np.mean(samples * np.cos(k * theta)) for k in range(16)], domain=[-amplitude, amplitude])
+        series.coef[0] /= 2
+        # gm2 inverts: its transfer is written with a rising slope, as gm1's
+        series *= np.sign(series.deriv()(0.0))
+        ratio = series.deriv()(volts) / small[0, 1 + column] - 1
+        outside = np.abs(volts[np.abs(ratio) > 0.1])
+        reach = outside.min() if len(outside) else amplitude
+        worst = min(worst, reach)
+        flat = np.abs(ratio[np.abs(volts) <= 0.45]).max()
+        print(f"{name}_range_mv = {1000 * reach:.0f}")
+        print(f"{name}_flat_045_pct = {100 * flat:.2f}")
+        table = np.column_stack([np.arange(len(volts)), volts, series(volts) - series(0.0)])
+        np.savetxt(run_dir / f"{name}_transfer.txt", table, fmt="%.9e")
+    # a range that reaches the drive's own amplitude is printed as that amplitude
+    print(f"range_mv = {1000 * worst:.0f}")
+
+
 def thermometer_steps(fc):
     """Step at each thermometer transition, and its error against the mean of the eight steps around it."""
     result = []
@@ -139,7 +204,9 @@ def comparator_offset(run_dir: Path) -> None:
     print(f"hysteresis_mv = {result.hysteresis * 1e3:.4f}")
 
 
-POSTS = {"tuning": tuning, "bank": bank, "resonator_q": resonator_q, "tuning_ends": tuning_ends, "comparator_offset": comparator_offset}
+POSTS = {"tuning": tuning, "bank": bank, "resonator_q": resonator_q, "tuning_ends": tuning_ends, "comparator_offset": comparator_offset,
+         "resonator_hd": resonator_hd,
+         "resonator_range": resonator_range}
 
 
 def main(argv) -> int:
