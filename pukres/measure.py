@@ -296,9 +296,20 @@ def in_band_sndr(bits: Sequence[float], frequency: float, clock: float, centre: 
 
     A stream of 0 and 1 is read as -1 and +1.
 
-    The tone (with a DC term) is fitted by least squares over the window and
-    removed, and the residual's in-band power is summed from a Hann-windowed
-    spectrum. Harmonics are not removed, so they count as distortion.
+    The tone (with a DC term) is fitted by least squares to the windowed samples
+    and removed, and the residual's in-band power is summed from the spectrum
+    under the same window. A bin that straddles a band edge counts by the share
+    of it that lies in the band. Harmonics are not removed, so they count as
+    distortion.
+
+    The window is a Kaiser window with beta 9, whose sidelobes are 66 dB down and
+    whose first null is 3 bins out. A 20 kHz band read over 4096 clocks at 8 MHz
+    is only 10 bins wide, and a wider main lobe (4 bins for Blackman-Harris) counts
+    more of the spurs and noise just beyond the band edges.
+
+    The fit must be weighted by the window as well. An unweighted fit sees the
+    1-bit stream's large out-of-band noise through the rectangular window's
+    sidelobes and leaves it in the band as an error of the fitted tone.
     """
     stream = np.asarray(bits, dtype=float)
     if not np.all(np.isfinite(stream)):
@@ -313,20 +324,22 @@ def in_band_sndr(bits: Sequence[float], frequency: float, clock: float, centre: 
     if band < 4 * resolution:
         raise ValueError(f"{count} clocks resolve {resolution:.4g} Hz, too coarse for a {band:.4g} Hz band")
 
+    # tone fit under the window
     x = stream[skip:skip + count]
     n = np.arange(skip, skip + count)
     phase = 2 * np.pi * frequency / clock * n
     basis = np.stack([np.cos(phase), np.sin(phase), np.ones(count)], axis=1)
-    coefficients = np.linalg.lstsq(basis, x, rcond=None)[0]
+    window = np.kaiser(count, 9.0)
+    coefficients = np.linalg.lstsq(basis * window[:, None], x * window, rcond=None)[0]
     residual = x - basis @ coefficients
     amplitude = float(math.hypot(coefficients[0], coefficients[1]))
 
     # one-sided in-band power of the residual
-    window = np.hanning(count)
     spectrum = np.abs(np.fft.rfft(residual * window)) ** 2 / (count * np.sum(window ** 2))
     bins = np.arange(len(spectrum)) * resolution
-    in_band = np.abs(bins - centre) <= band / 2
-    noise_power = float(2 * np.sum(spectrum[in_band]))
+    low, high = centre - band / 2, centre + band / 2
+    share = (np.clip(bins + resolution / 2, low, high) - np.clip(bins - resolution / 2, low, high)) / resolution
+    noise_power = float(2 * spectrum @ share)
     if not noise_power > 0:
         raise ValueError("no in-band noise power")
     return Sndr(10 * math.log10(amplitude ** 2 / 2 / noise_power), amplitude, noise_power)

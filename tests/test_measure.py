@@ -3,6 +3,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy import integrate, signal
 
 from pukres.measure import (average_supply_current, comparator_thresholds, fit_resonance, fs4_tone, in_band_sndr,
                             noise_by_instance,
@@ -13,10 +14,10 @@ from pukres.measure import (average_supply_current, comparator_thresholds, fit_r
 CASES = Path(__file__).parent / "cases"
 
 
-def bandpass_modulator(amplitude, count, phase=0.3):
+def bandpass_modulator(amplitude, count, phase=0.3, frequency=2e6, clock=8e6):
     """First-order sigma-delta with its noise zero at fs/4 (NTF = 1 + z^-2), output +-1."""
     n = np.arange(count)
-    x = amplitude * np.cos(0.5 * np.pi * n + phase)
+    x = amplitude * np.cos(2 * np.pi * frequency / clock * n + phase)
     error = np.zeros(count + 2)
     bits = np.empty(count)
     for k in range(count):
@@ -342,6 +343,138 @@ def test_sndr_refuses_bad_input():
         in_band_sndr(noisy_tone(0.5, 0.01, 6144), 2.004e6, 8e6, 2e6, 20e3, 2048, 256)
     with pytest.raises(ValueError):
         in_band_sndr(noisy_tone(0.5, 0.01, 6144), 2.05e6, 8e6, 2e6, 20e3, 2048, 4096)
+
+
+# in-band SNDR against shaped noise of known power
+
+CLOCK = 8e6
+CARRIER = 2e6
+BAND = 20e3
+SETTLE = 2048
+WINDOW = 4096
+TONE = 0.5
+REALIZATIONS = 1000
+
+# numerator and denominator in powers of z^-1, zeros at fs/4
+SECOND_ORDER = ([1, 0, 1], [1, 0, 0.5])
+FOURTH_ORDER = ([1, 0, 2, 0, 1], [1, 0, 0.6, 0, 0.2])
+
+
+def ntf_power(ntf, frequency):
+    inverse_z = np.exp(-2j * np.pi * frequency / CLOCK)
+    numerator, denominator = ntf
+    return abs(np.polyval(numerator[::-1], inverse_z) / np.polyval(denominator[::-1], inverse_z)) ** 2
+
+
+def shaped_power(ntf, sigma, low, high):
+    """One-sided power from low to high of white noise (deviation sigma) through the NTF."""
+    def density(frequency):
+        return 2 * sigma**2 / CLOCK * ntf_power(ntf, frequency)
+    return integrate.quad(density, low, high, epsabs=0, epsrel=1e-10, limit=400)[0]
+
+
+class ShapedNoise:
+    """Realizations of white noise through the NTF, 0.8 in power like the noise of a 1-bit stream at -6 dBFS."""
+
+    def __init__(self, ntf, seed):
+        self.sigma = math.sqrt(0.8 / shaped_power(ntf, 1.0, 0.0, CLOCK / 2))
+        self.in_band = shaped_power(ntf, self.sigma, CARRIER - BAND / 2, CARRIER + BAND / 2)
+        white = np.random.default_rng(seed).normal(0.0, self.sigma, (REALIZATIONS, SETTLE + WINDOW))
+        self.streams = signal.lfilter(*ntf, white, axis=1)
+
+
+@pytest.fixture(scope="module")
+def second_order():
+    return ShapedNoise(SECOND_ORDER, seed=11)
+
+
+@pytest.fixture(scope="module")
+def fourth_order():
+    return ShapedNoise(FOURTH_ORDER, seed=12)
+
+
+def sine(amplitude, frequency, phase=0.3):
+    return amplitude * np.cos(2 * np.pi * frequency / CLOCK * np.arange(SETTLE + WINDOW) + phase)
+
+
+def mean_reading(streams, frequency):
+    """Mean noise power and mean amplitude over the realizations."""
+    results = [in_band_sndr(stream, frequency, CLOCK, CARRIER, BAND, SETTLE, WINDOW) for stream in streams]
+    return np.mean([result.noise_power for result in results]), np.mean([result.amplitude for result in results])
+
+
+def power_db(ratio):
+    return 10 * math.log10(ratio)
+
+
+# One window reads the in-band power of this noise to about 2.5 dB (one sigma), so we hold
+# the mean of 1000 realizations (0.08 dB) to the known power. The tone fit takes about
+# 0.3 dB of the noise with it at 2.004 MHz, where the NTF has no null under the tone.
+@pytest.mark.parametrize("frequency", [2.000e6, 2.004e6])
+def test_sndr_of_shaped_noise(second_order, frequency):
+    noise_power, amplitude = mean_reading(sine(TONE, frequency) + second_order.streams, frequency)
+    assert abs(power_db(noise_power / second_order.in_band)) < 0.5
+    assert abs(db(amplitude / TONE)) < 0.05
+
+
+# spur offset from the carrier (Hz) and its power over the in-band noise (dB)
+NEAR_EDGE = pytest.mark.xfail(strict=True, reason="4096 clocks resolve 1953 Hz, so a spur 5 kHz beyond the band "
+                                                  "edge lies in the window's main lobe around the edge bin")
+ABOVE_SIDELOBES = pytest.mark.xfail(strict=True, reason="the window's sidelobes are 66 dB down, so a spur "
+                                                        "80 dB above the in-band noise leaks into the band")
+OUTSIDE = [pytest.param(15e3, 40, marks=NEAR_EDGE), (-16e3, 40), (-20e3, 60), (40e3, 60),
+           pytest.param(-20e3, 80, marks=ABOVE_SIDELOBES)]
+
+
+@pytest.mark.parametrize("frequency", [2.000e6, 2.004e6])
+@pytest.mark.parametrize("offset,level", OUTSIDE)
+def test_sndr_leaves_out_a_spur_beyond_the_band(second_order, frequency, offset, level):
+    spur = sine(math.sqrt(2 * second_order.in_band * 10 ** (level / 10)), CARRIER + offset, 1.1)
+    noise_power, _ = mean_reading(sine(TONE, frequency) + spur + second_order.streams, frequency)
+    assert abs(power_db(noise_power / second_order.in_band)) < 0.5
+
+
+@pytest.mark.parametrize("frequency", [2.000e6, 2.004e6])
+@pytest.mark.xfail(strict=True, reason="4096 clocks resolve 1953 Hz, so a spur 3 kHz beyond the band edge "
+                                       "lies in the window's main lobe around the edge bin and is partly counted")
+def test_sndr_cannot_leave_out_a_spur_at_the_band_edge(second_order, frequency):
+    spur = sine(math.sqrt(2 * second_order.in_band * 10 ** (20 / 10)), CARRIER + 13e3, 1.1)
+    noise_power, _ = mean_reading(sine(TONE, frequency) + spur + second_order.streams, frequency)
+    assert abs(power_db(noise_power / second_order.in_band)) < 0.5
+
+
+NEAR_TONE = pytest.mark.xfail(strict=True, reason="a spur 3 kHz from the tone lies in its main lobe, "
+                                                  "so the fit takes part of it as the tone")
+INSIDE = [(2.000e6, -6e3, 10), (2.004e6, -6e3, 10), (2.000e6, -6e3, 30), (2.004e6, -6e3, 30),
+          (2.000e6, 7e3, 20), pytest.param(2.004e6, 7e3, 20, marks=NEAR_TONE)]
+
+
+@pytest.mark.parametrize("frequency,offset,level", INSIDE)
+def test_sndr_counts_a_spur_in_the_band(second_order, frequency, offset, level):
+    spur_power = second_order.in_band * 10 ** (level / 10)
+    spur = sine(math.sqrt(2 * spur_power), CARRIER + offset, 1.1)
+    noise_power, _ = mean_reading(sine(TONE, frequency) + spur + second_order.streams, frequency)
+    assert abs(power_db(noise_power / (second_order.in_band + spur_power))) < 0.5
+
+
+@pytest.mark.parametrize("frequency", [2.000e6, 2.004e6])
+@pytest.mark.xfail(strict=True, reason="noise rising as the fourth power of the offset is carried into the "
+                                       "edge bins by the window's main lobe, 1.2 to 1.4 dB high")
+def test_sndr_of_fourth_order_noise(fourth_order, frequency):
+    noise_power, _ = mean_reading(sine(TONE, frequency) + fourth_order.streams, frequency)
+    assert abs(power_db(noise_power / fourth_order.in_band)) < 0.5
+
+
+# A 1-bit stream has no known in-band power, so we hold 16 windows of 4096 clocks to one
+# window 16 times as long. The stream carries more power just beyond the band edges than
+# in the band, and the short windows count part of it (about 2 dB).
+@pytest.mark.parametrize("frequency", [2.000e6, 2.004e6])
+def test_sndr_of_bits_agrees_with_a_long_window(frequency):
+    bits = bandpass_modulator(TONE, SETTLE + 16 * WINDOW, frequency=frequency)
+    short = [in_band_sndr(bits, frequency, CLOCK, CARRIER, BAND, SETTLE + k * WINDOW, WINDOW) for k in range(16)]
+    long = in_band_sndr(bits, frequency, CLOCK, CARRIER, BAND, SETTLE, 16 * WINDOW)
+    assert abs(power_db(np.mean([result.noise_power for result in short]) / long.noise_power)) < 3.0
+    assert abs(db(short[0].amplitude / TONE)) < 0.1
 
 
 # per-device noise
