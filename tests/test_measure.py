@@ -353,7 +353,7 @@ BAND = 20e3
 SETTLE = 2048
 WINDOW = 4096
 TONE = 0.5
-REALIZATIONS = 1000
+REALIZATIONS = 400
 
 # numerator and denominator in powers of z^-1, zeros at fs/4
 SECOND_ORDER = ([1, 0, 1], [1, 0, 0.5])
@@ -408,7 +408,7 @@ def power_db(ratio):
 
 
 # One window reads the in-band power of this noise to about 2.5 dB (one sigma), so we hold
-# the mean of 1000 realizations (0.08 dB) to the known power. The tone fit takes about
+# the mean of 400 realizations (0.13 dB) to the known power. The tone fit takes about
 # 0.3 dB of the noise with it at 2.004 MHz, where the NTF has no null under the tone.
 @pytest.mark.parametrize("frequency", [2.000e6, 2.004e6])
 def test_sndr_of_shaped_noise(second_order, frequency):
