@@ -86,16 +86,22 @@ resonator_q resonator_hd: gds
 resonator_range: gds
 	signoff sim records/resonator_records.toml resonator_range --corner tt,ss_cold --samples 12
 
-# the sizing loop's SNDR with the resonator's and the DAC's measured large-signal effects, at tt
+# the sizing loop's SNDR with the resonator's and the DAC's measured large-signal effects, at tt:
+# gm1 and gm2 from their 2 MHz runs on the drawn resonator, node 1 and the DAC from their benches
 sndr_budget: gds
+	signoff sim records/resonator_records.toml resonator_range --corner tt
 	$(SIM) resonator --corner tt --schematic
 	$(SIM) dac --corner tt
-	$(PYTHON) tools/sndr_budget.py --shapes build/signoff/pukres.sim.resonator/spec/resonator/tt \
-	  build/signoff/pukres.sim.dac/spec/dac/tt
+	$(PYTHON) tools/sndr_budget.py --shapes build/signoff/resonator_records.sim.resonator_range/spec/resonator_range/tt \
+	  build/signoff/pukres.sim.resonator/spec/resonator/tt build/signoff/pukres.sim.dac/spec/dac/tt
 
-# in-band SNDR of the transistor loop, about an hour a corner, outside CI
+# in-band SNDR of the transistor loop at 2.004 and 2.000 MHz, about an hour each, outside CI;
+# SNDR_ARGS=--schematic runs the schematic
+SNDR_ARGS ?=
 sndr: gds
-	signoff sim records/pukres_records.toml sndr --corner $(CORNER)
+	signoff sim records/pukres_records.toml sndr --corner $(CORNER) $(SNDR_ARGS) & \
+	signoff sim records/pukres_records.toml sndr_2000 --corner $(CORNER) $(SNDR_ARGS); \
+	second=$$?; wait $$! && test $$second -eq 0
 
 # the core from power-up and from the resonator's latched state, about 20 min a run, outside CI
 startup: gds

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""sndr command bench: in-band SNDR of the transistor loop, -6 dBFS at 2.004 MHz."""
+"""sndr command bench: in-band SNDR of the transistor loop, -6 dBFS at 2.004 MHz or another tone."""
 
 import argparse
 import sys
@@ -23,6 +23,7 @@ WINDOW = 4096
 def main() -> int:
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--codes", nargs=2, type=int, metavar=("CAP", "Q"))
+    parser.add_argument("--frequency", type=float, default=FIN, help="tone frequency in Hz")
     args = parser.parse_args()
     env = environment()
 
@@ -32,10 +33,11 @@ def main() -> int:
         codes = trim(AcRunner(env, "sndr_trim"))
         cap_code, q_code = codes.cap.code, codes.q_pick.code
 
-    params = {"ain": FULL_SCALE * 10 ** (DBFS / 20), "fin": FIN}
-    run = run_closed_loop(env, "sndr", "pukres core, -6 dBFS 2.004 MHz tone", cap_code, q_code, params,
+    params = {"ain": FULL_SCALE * 10 ** (DBFS / 20), "fin": args.frequency}
+    title = f"pukres core, -6 dBFS {args.frequency / 1e6:.3f} MHz tone"
+    run = run_closed_loop(env, "sndr", title, cap_code, q_code, params,
                           dither_sources(env, SETTLE + WINDOW, enabled=False), SETTLE + WINDOW)
-    result = in_band_sndr(run.bits, FIN, CLOCK, CLOCK / 4, BAND, SETTLE, WINDOW)
+    result = in_band_sndr(run.bits, args.frequency, CLOCK, CLOCK / 4, BAND, SETTLE, WINDOW)
 
     print(f"sndr_db = {result.sndr_db:.2f}")
     print(f"amplitude = {result.amplitude:.5f}")

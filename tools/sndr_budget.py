@@ -52,10 +52,10 @@ def synthetic_sndr(transfer1, transfer2):
     return spread(values)
 
 
-def shape_table(resonator_run):
+def shape_table(range_run):
     """SNDR against the shape of both transfers: the measured one stretched, a cubic, a hard knee."""
-    gm1 = Transfer.read(resonator_run / "gm1_transfer.txt")
-    gm2 = Transfer.read(resonator_run / "gm2_transfer.txt")
+    gm1 = Transfer.read(range_run / "gm1_transfer.txt")
+    gm2 = Transfer.read(range_run / "gm2_transfer.txt")
     volts = np.linspace(-1.0, 1.0, 401)
     print("| Both transfers | worst SNDR (dB) | best SNDR (dB) |")
     print("|---|---|---|")
@@ -72,13 +72,14 @@ def shape_table(resonator_run):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("resonator_run", type=Path, help="run folder of the resonator bench")
+    parser.add_argument("range_run", type=Path, help="run folder of the resonator_range bench (gm1 and gm2 at 2 MHz)")
+    parser.add_argument("resonator_run", type=Path, help="run folder of the resonator bench (node 1 at Q code 16)")
     parser.add_argument("dac_run", type=Path, help="run folder of the dac bench")
     parser.add_argument("--shapes", action="store_true", help="also the table of synthetic shapes")
     args = parser.parse_args()
 
-    gm1 = str(args.resonator_run / "gm1_transfer.txt")
-    gm2 = str(args.resonator_run / "gm2_transfer.txt")
+    gm1 = str(args.range_run / "gm1_transfer.txt")
+    gm2 = str(args.range_run / "gm2_transfer.txt")
     node1 = str(args.resonator_run / "node1_transfer.txt")
     isi = bench_figure(args.dac_run / "run.log", "dac_isi_ppm") * 1e-6
     cases = [
@@ -96,7 +97,7 @@ def main():
         print(f"| {name} | {spread([loop_sndr(extra, frequency) for frequency in TONES])} |")
     if args.shapes:
         print()
-        shape_table(args.resonator_run)
+        shape_table(args.range_run)
 
 
 if __name__ == "__main__":
