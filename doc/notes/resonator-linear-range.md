@@ -27,3 +27,15 @@ The resonator bench (`signoff sim signoff/pukres.toml resonator --corner tt,ss_c
 The 10 % point then fell short at ss_cold and tt, and ff_hot expanded by 1.7 % at mid swing. Two causes: the tail copies left saturation on the midpoint's 0.2 V at ss_cold, and at ff_hot the L=1 PMOS copies, at a larger vsd than their diodes, outgrew the knee's 5 % and left 6 to 10 uA of extra current flowing at rest. The PMOS mirrors are now W=8 L=2, the degenerated diodes and all their copies W=2 (same ratios), and the diodes' degeneration 46 kOhm in place of 60. The resonator bench reads Gm of 246.7, 228.1 and 272.3 uS, the 10 % point at 726, 667 and 747 mV, and the incremental Gm within -0.6 to +0.9, -1.2 to +1.2 and -0.5 to +0.2 % up to 0.45 V at tt, ss_cold and ff_hot, for both transconductors. The sizing loop gives 56.1 to 58.7 dB at tt, 53.5 to 55.5 dB at ss_cold and 56.7 to 60.8 dB at ff_hot over the three tones. The tone bench at tt on the schematic reads 0.044 dB of tone error and 0.863 mA of supply, and the noise bench 35.7 nV/rtHz.
 
 Mismatch still decides the flatness. Six samples at tt (`--samples 6`) put the 10 % point between 537 and 745 mV and the incremental Gm as low as -7.6 % on the worse side, against 493 to 661 mV and -8.2 % with the former sizes and the same seeds. The m=6 copies take one draw, which overstates their share. Five samples at ss_cold (`signoff sim signoff/pukres.toml resonator --corner ss_cold --samples 5 --schematic`, commit 2ef96e3) put it between 432 and 685 mV. A larger knee or larger mirror devices would trade flatness at rest against that spread; neither has been tried.
+
+## Fifth attempt: an AC-coupled squarer for the tail (not kept)
+
+On the drawn resonator the fourth attempt is no better than class A at 2 MHz, because its rectifier nodes are slow (doc/notes/adaptive-tail-extracted-speed.md), and its knee is about as small as its mirrors' mismatch. The extra tail current must grow with |v| beyond a knee, from a circuit that has no starved node and whose knee and slope are resistor ratios like Gm's own. With an ideal source in place of the adaptive tail, D = k(sqrt(1 + (v/v0)^2) - 1) with k = 70 uA and v0 = 0.25 V, or a soft rectifier of slope 280 uS beyond 0.2 V, took the third harmonic at 0.43 V from 1.76 % (class A, the same at every corner once the bias follows 1/R) to 0.01 to 0.15 % at the three corners.
+
+In this attempt each transconductor's input drove, through 2.9 pF MIM caps, the gates of a PMOS pair (lvt W=40 L=1.5) with 8.3 kOhm of res_high_po in each source. The gates' DC comes through 1 MOhm from a copy of one side on 5 uA, so each side rested at 5 uA, conducted linearly as its gate falls and cut off as it rose: the sum was flat near rest and grew as |v| beyond a knee of about 0.2 V, with a slope of the copies' ratio over the source resistance. Both sides fed one NMOS diode, whose twelve-times copies (lvt W=120 L=1) formed 120 uA of the 250 uA tail, and a 0.15 copy added to the loads' bias returned about half the average extra current. The coupling caps and gate resistors put the high-pass corner near 55 kHz, under 2 degrees of lead at 2 MHz. The resonator's supply current at rest fell by about 7 uA, because the detector pairs and their mirrors were gone.
+
+The correction followed the corners less well than the fourth attempt's, because part of the knee is the PMOS pair's own weak-inversion 1/gm: at 430 mV the compression on the extraction is +0.6 % at ss_cold and -0.3 % at ff_hot, where +0.8 % and -0.8 % at -40 C and 85 C on a tt schematic are the temperature's share. A squarer wider than its bias copy would cancel most of it (a copy of half the width gave a spread of 0.5 % instead of 0.8 %), but only with a rest current that grows with temperature, which would move Gm and the tuning; we kept the copy matched. The source resistors were trimmed on the extraction, where the gate wiring takes 5 to 8 % of the coupling.
+
+`resonator_hd` on its extraction read a third harmonic of 0.08, 0.13 and 0.12 % at 0.43 V at tt, ss_cold and ff_hot, and at most 0.16 % over three mismatch samples at each corner. The 10 % point moved to a 2 MHz run (`resonator_range`, a 1.0 V drive whose in-phase harmonics give the transfer), because a slow ramp sees the AC-coupled pairs as class A. On that extraction with 12 samples it lay between 655 and 715 mV at tt and between 630 and 680 mV at ss_cold, where three samples stayed under 650 mV. At ss_cold the limit is headroom rather than the correction: with the nodes at 1.0 V and 0.33 V of swing on the falling side, the tail's midpoint falls to tens of millivolts, and the incremental Gm drops 5 % at 0.55 V and 10 % near 0.65 V whatever the tail does. Within the loop's own swing the incremental Gm stayed within 2.4 % up to 0.45 V in every sample. The tone bench on it read -0.08, -0.50 and 0.14 dB at tt, ss_cold and ff_hot and 0.876 mA at tt.
+
+It was not kept. Both sides of each squarer conduct at rest, so a common-mode move of the input node changes their sum as much as a differential one beyond the knee: 2k/R per side, about 1.5 mS into the tail after the twelve-times copies. Through gm1's tail it moves node 2's common mode, and through gm2's squarer and tail that moves node 1's again, in the same direction. With the CMFB loops' 0.2 mS a side this loop has a gain of about 14, and the free resonator and the core's AC fixture at tt left their operating point at once (node 1's common mode swinging from 0.67 to 1.50 V after a 5 uA, 100 ns common-mode kick, against 1.05 to 1.10 V for the adaptive tails of commit 322db10). The CMFB bench's margin read 189 to 196 degrees, a sign that its open-loop measure no longer described the core. In scratch copies of the cell, biasing the squarer sides near cut-off (0.5 uA at rest, a fixed 9 uA into the diode) made the resting core stable at the three corners, but with the input node swinging 0.7 V the same kick latched it, since a conducting side still has twice the rectified slope as common-mode gain; the correction's spread over the corners also grew to 1 %. A squarer that senses the differential voltage alone is what the next attempt needs. In the same scratch copies, cancelling the common-mode response with a third device on the average of the two gates costs 7 to 15 uA a transconductor of rest current, and a DC-coupled degenerated pair ahead of convex PMOS copies (blind to the common mode, and within 0.2 % of its compression over the corners) reached only 0.4 to 0.8 % of third harmonic at the rest current the tail allows. The cell, its layout and notes on three smaller failures met on the way (short-channel tail copies that raised the common-mode latch's gain, a subtracting return that turned on at rest at ff_hot, and the coupling caps' wiring) are kept on the branch adaptive-ac, commit 5958612.

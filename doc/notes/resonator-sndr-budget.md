@@ -46,3 +46,19 @@ The review asked for a 10 % point of at least 1.5 times the loop's peak swing, 0
 | straight to a hard knee at 0.45 or 0.6 V | 53.9 | 59.0 |
 
 A soft compression like the degenerated pair's needs its 10 % point near 0.65 V, as the review asked, because its third-order term acts at every amplitude. A cell whose incremental Gm stays within about 2 % up to the loop's peak of 0.43 V does as well as a linear one, and so does a transfer that is straight up to a hard knee just above the swing, since the nodes never reach it.
+
+## With the transfers at 2 MHz on the drawn resonator
+
+The tables above took gm1's and gm2's transfers from the resonator bench's slow ramp on the schematic, which missed the adaptive tails' loss of linearity at 2 MHz on the extraction (doc/notes/adaptive-tail-extracted-speed.md). `make sndr_budget` now takes them from `resonator_range` on the drawn resonator at tt, and the loop's SNDR is read by the window-weighted method of doc/blocks.md, which reads the linear loop about 2 to 4 dB higher than the former one (commit 111e926, resonator of commit 322db10):
+
+| Effect | worst SNDR (dB) | best SNDR (dB) |
+|---|---|---|
+| linear | 57.9 | 61.0 |
+| gm2 as measured | 47.2 | 51.9 |
+| gm1 as measured | 52.0 | 54.5 |
+| node 1 at Q code 16 as measured | 55.1 | 59.0 |
+| DAC rise against fall (-7.4 ppm) | 57.9 | 61.0 |
+| gm1 and gm2 as measured | 44.2 | 49.0 |
+| all of them | 43.5 | 51.0 |
+
+On the drawn resonator gm1 and gm2 again cost the loop 9 to 14 dB, about what the class-A pairs cost on the schematic.
