@@ -2,8 +2,10 @@ Design review
 =============
 
 The plan was reviewed against the specification before any circuit was drawn, the
-second set of cases (C1 to C3) came from a later reading of the plan, and the third (R12 to
-R19) from a review of the first transistor cut with runs on its netlists. Each row gives the
+second set of cases (C1 to C3) came from a later reading of the plan, the third (R12 to
+R19) from a review of the first transistor cut with runs on its netlists, and R21 from a
+review of the drawn core with long transistor runs (R20, from the same review, is not
+covered here yet). Each row gives the
 failing case, how bad it is, what we changed, and the run that covers it. A row whose
 covering run has not been made yet says so.
 
@@ -198,6 +200,26 @@ covering run has not been made yet says so.
      - Resonator bench: 10 % points 726, 667 and 747 mV at tt, ss_cold and ff_hot (350,
        339 and 355 before). The sizing loop with the measured transfers
        (``make sndr_budget``, doc/notes/resonator-sndr-budget.md). Transistor SNDR at tt
+       (``make sndr``), README.
+   * - R21
+     - The adaptive tails that linearize gm1 and gm2 work on the schematic and not on the
+       drawn resonator: their rectifier nodes drive 230 to 270 fF of wiring through a
+       46 kOhm diode and lag the swing at 2 MHz. The resonator bench missed it because it
+       took the transfer from a slow ramp on the schematic.
+     - Blocks sndr on the transistors; a model fed from the ramp would read several dB
+       better than the circuit
+     - A 2 MHz distortion bench and row in the resonator's own configuration, the 10 %
+       point and the sizing loop's transfers from a 2 MHz run on the extraction. One
+       recorded attempt at a faster adaptive path (an AC-coupled squarer) met the row but
+       made the core's common mode unstable and was not kept
+       (doc/notes/resonator-linear-range.md, fifth attempt); the row stays in
+       signoff/pending.
+     - ``resonator_hd`` on the extraction: third harmonic at 0.43 V of 1.90, 1.86 and
+       1.64 % at tt, ss_cold and ff_hot against 0.19 to 0.20 % on the schematic, and 1.64
+       to 2.02 % over three samples (row hd3_2mhz, missed and pending).
+       ``make resonator_range``: 10 % point 410 to 435 mV at tt and 390 to 420 mV at
+       ss_cold over 12 samples. ``make sndr_budget``: 43.5 to 51.0 dB with every measured
+       effect. Transistor SNDR on the extraction and the schematic at 2.004 and 2.000 MHz
        (``make sndr``), README.
 
 Gm_in at 150 uS

@@ -63,7 +63,7 @@ Each figure comes from `signoff sim signoff/pukres.toml BENCH --corner CORNER` w
 | gmin | chord Gm at 200 mV peak differential (uS) | 144.8 | 136.4 | 157.4 |
 | gmin | DAC I1 drive over 0.96·Gm_in·V_FS (1 is exact full scale) | 1.000 | 0.981 | 1.014 |
 | resonator | gm1 and gm2 small-signal Gm (uS) | 246.7 | 228.1 | 272.3 |
-| resonator | input at which gm1's and gm2's incremental Gm is down 10 % (mV differential) | 726 | 667 | 747 |
+| resonator | input at which gm1's and gm2's incremental Gm is down 10 %, slow ramp on the schematic (mV differential) | 726 | 667 | 747 |
 | resonator | node-1 conductance at Q code 31 (uS) | -19.8 | -18.8 | -20.6 |
 | resonator | node 1 / node 2 common mode (V) | 1.055 / 1.013 | 1.025 / 1.004 | 1.089 / 1.028 |
 | resonator | the resonator's own supply current at rest (uA) | 577 | 501 | 669 |
@@ -74,12 +74,16 @@ Each figure comes from `signoff sim signoff/pukres.toml BENCH --corner CORNER` w
 | resonator_q | centre of the resonator alone, node 2 loaded with 10.9 pF (MHz) | 1.944 | 1.636 | 2.354 |
 | resonator_q | C1 as seen at the centre, with wiring (pF) | 20.75 | 23.18 | 18.48 |
 | resonator_q | zero-damping Q code of the resonator alone (row q_zero_code) | 10.2 | 12.5 | 10.5 |
+| resonator_hd | gm1's and gm2's third harmonic at 2 MHz, 0.43 V peak differential, extracted (%, row hd3_2mhz) | 1.90 | 1.86 | 1.64 |
+| resonator_hd | the same on the schematic (%) | 0.19 | 0.19 | 0.20 |
+| resonator_hd | fundamental at 0.43 V against the small-signal Gm, extracted (%) | -2.99 | -3.57 | -2.13 |
+| resonator_range | input at which the incremental Gm at 2 MHz is down 10 %, extracted (mV differential) | 425 | | |
 
-gm1 and gm2 have adaptive tails: a small degenerated pair senses each transconductor's input and adds tail current at the midpoint as the input grows, so the falling side of the pair never starves. Their incremental Gm stays within 1.2 % of its small-signal value up to 0.45 V differential at every corner (the class-A pairs before fell 18 to 25 % there), which the sizing loop's SNDR budget shows is what the loop needs (doc/notes/resonator-sndr-budget.md), and the 10 % point, 726, 667 and 747 mV, clears the 0.65 V of design review R19 at every corner. Mismatch still moves it: six samples at tt put it between 537 and 745 mV, so resonator_linearity stays in signoff/pending with that figure after four recorded attempts (doc/notes/resonator-linear-range.md). The comparator, DAC, gmin and bank rows are unchanged by it. The resonator rows come from `make resonator` at each corner on commit ad8f71c.
+gm1 and gm2 have adaptive tails: a small degenerated pair senses each transconductor's input and adds tail current at the midpoint as the input grows, so the falling side of the pair never starves. On the schematic they work: the slow ramp put the 10 % point at 726, 667 and 747 mV at tt, ss_cold and ff_hot, and the third harmonic at 2 MHz and 0.43 V is 0.19 to 0.20 %. On the drawn resonator they do not (design review R21): their rectifier nodes drive 230 to 270 fF of wiring through a 46 kOhm diode, so at 2 MHz the extra current lags the swing, the third harmonic is 1.64 to 1.90 %, about what class-A pairs give, and the incremental Gm is 10 % down at 425 mV at tt (doc/notes/adaptive-tail-extracted-speed.md). The resonator's own configuration now holds that third harmonic to 0.25 % in the row hd3_2mhz, which stays in signoff/pending. A fifth attempt, an AC-coupled squarer with no starved node, met the row on its own extraction (0.09 to 0.16 % over three samples at each corner) but made the core's common mode unstable, and is kept on the branch adaptive-ac (doc/notes/resonator-linear-range.md). The resonator figures come from `make resonator` at each corner on commit ad8f71c, the resonator_hd figures from `signoff sim signoff/pukres_resonator.toml resonator_hd --corner tt,ss_cold,ff_hot --samples 0` with and without `--schematic`, and the resonator_range figure from `make sndr_budget` at tt, all on commit 8fec1ca.
 
 ### Mismatch, supply and temperature
 
-These runs are records outside CI, each with fixed seeds, on the schematic. The resonator row and the Q-against-supply row were run on this version, the others on the class-A resonator before its adaptive tails.
+These runs are records outside CI, each with fixed seeds, on the schematic unless they say otherwise. The resonator rows and the Q-against-supply row were run on this version, the others on the class-A resonator before its adaptive tails.
 
 | What | Command | Result |
 |---|---|---|
@@ -88,6 +92,8 @@ These runs are records outside CI, each with fixed seeds, on the schematic. The 
 | Full scale, 12 samples | row dac_full_scale_spread | sigma/mean 0.56, 0.61 and 0.53 % |
 | Bank, 3 samples at tt | `signoff sim signoff/pukres.toml tuning --corner tt --samples 3` | step at a thermometer transition within 0.6 to 1.1 % of the eight steps around it (`msb_step_error_max`) |
 | Resonator at ss_cold, 5 samples | `signoff sim signoff/pukres.toml resonator --corner ss_cold --samples 5 --schematic`, commit 2ef96e3 | node-1 common mode 1.001 to 1.064 V, node-2 0.939 to 1.058 V; injectors 10 to 17 uA a side with 33 to 57 % of their loop's tail on the control side; 10 % point of gm1 and gm2 432 to 685 mV (667 nominal), so mismatch, not the corner, now sets the resonator's linear range (resonator_linearity in signoff/pending) |
+| Resonator at 2 MHz, 12 samples at tt and ss_cold, extracted | `make resonator_range`, commit 77ddc0e | incremental Gm 10 % down at 410 to 435 mV at tt and 390 to 420 mV at ss_cold, and 12 to 18 % down at 0.45 V |
+| Resonator at 2 MHz, 3 samples a corner, extracted | `signoff sim signoff/pukres_resonator.toml resonator_hd --corner tt,ss_cold,ff_hot`, commit 6be6ea6 | third harmonic at 0.43 V, the worse of gm1 and gm2, of 1.87 to 2.00 % at tt, 1.78 to 2.02 % at ss_cold and 1.64 to 1.71 % at ff_hot (row hd3_2mhz) |
 | Q against supply at tt | `signoff sim signoff/pukres.toml qtune --corner tt --at vdd=1.7,1.8,1.9 --samples 0 --schematic`, commit 2ef96e3 | fitted zero-damping code 17.7, 16.9 and 16.6 at 1.7, 1.8 and 1.9 V (16.3, 15.4 and 15.0 with the class-A resonator; the first cut's triode units moved about 2.4 codes per 100 mV), so every code up to 16 stays damped over the range |
 | Q against temperature at tt | `signoff sim signoff/pukres.toml qtune --corner tt --at temp=-3,27,57 --samples 0` | zero-damping code 14.6, 15.4 and 16.5 at -3, 27 and 57 C; code 14 stays damped at both ends |
 
@@ -138,18 +144,18 @@ The loop with the adaptive tails and the resonator and bank extracted was starte
 
 ## Layout
 
-The resonator and the capacitor bank are drawn by short Magic Tcl scripts, which place the kit's own devices through its draw procedures and paint every wire. `make gds` builds build/gds/CELL.gds from each script (the GDS is never committed), extracts it with `signoff extract` and writes build/merged/CELL.spice for the modulator's benches. Each block has a configuration of its own, of kind analog, which checks DRC (the kit's KLayout deck and Magic), LVS (Magic and netgen) and extraction, and holds one row on the block alone. Both end in `SIGNOFF PASS` on this version.
+The resonator and the capacitor bank are drawn by short Magic Tcl scripts, which place the kit's own devices through its draw procedures and paint every wire. `make gds` builds build/gds/CELL.gds from each script (the GDS is never committed), extracts it with `signoff extract` and writes build/merged/CELL.spice for the modulator's benches. Each block has a configuration of its own, of kind analog, which checks DRC (the kit's KLayout deck and Magic), LVS (Magic and netgen) and extraction, and holds rows on the block alone: bank_dnl for the bank, q_zero_code and hd3_2mhz for the resonator. The bank's ends in `SIGNOFF PASS`; the resonator's ends in `SIGNOFF OPEN`, because hd3_2mhz is missed and stands in signoff/pending.
 
 | Block | Script | Area (um2) | Drawn devices | Matching | Own row |
 |---|---|---|---|---|---|
-| pukres_resonator | layout/pukres_resonator.tcl | 117,035 | 295 MOS (fingers and dummies), 222 res_high_po segments, 60 MIM | gm1 and gm2 pairs in ten 30 um fingers a side, ABBA with flipped neighbours and end dummies; tails as 25 fingers each in two cells around one empty finger place, t1 and t2 alternating with equal centroids; adaptive tails with each matched pair in one orientation and end dummies, PMOS mirrors beside their copies; loads and their source resistors interleaved ABBA with end dummies; Q pair ABBA, each Q switch between its two resistor halves; C1 and C2 as unit arrays with a shared dummy ring | q_zero_code: 10.2, 12.5 and 10.5 at tt, ss_cold and ff_hot (4 to 24; with 3 samples, worst 9.89) |
+| pukres_resonator | layout/pukres_resonator.tcl | 117,035 | 295 MOS (fingers and dummies), 222 res_high_po segments, 60 MIM | gm1 and gm2 pairs in ten 30 um fingers a side, ABBA with flipped neighbours and end dummies; tails as 25 fingers each in two cells around one empty finger place, t1 and t2 alternating with equal centroids; adaptive tails with each matched pair in one orientation and end dummies, PMOS mirrors beside their copies; loads and their source resistors interleaved ABBA with end dummies; Q pair ABBA, each Q switch between its two resistor halves; C1 and C2 as unit arrays with a shared dummy ring | q_zero_code: 10.2, 12.5 and 10.5 at tt, ss_cold and ff_hot (4 to 24; with 3 samples, worst 9.89); hd3_2mhz: 1.90, 1.86 and 1.64 % (at most 0.25, missed) |
 | pukres_capbank | layout/pukres_capbank.tcl | 186,181 | 1,156 MIM (134 of them dummies), 66 MOS | one unit cell (p and n MIM of an LSB) arrayed 16 columns by 32 rows in a dummy ring; thermometer units in mirrored column pairs, b5 and b4 split over the two centre columns, b3 to b0 at the foot of the centre columns beside their switches; p and n sides alternating by column, with vss and top-plate shields in the gaps | bank_dnl: 0.18, 0.16 and 0.21 (at most 0.5, 3 samples, worst 0.20) |
 
 ![Resonator layout](doc/plots/layout_pukres_resonator.png) ![Capacitor bank layout](doc/plots/layout_pukres_capbank.png)
 
 The pictures are drawn from the built GDS by `make layout_plots` (tools/layout_png.py, KLayout with the kit's layer colours).
 
-Magic's extraction, as signoff writes it, keeps every finger and unit as a device of its own, which made the tone transient three times longer. tools/merge_parallel.py merges the devices of one model and size on the same nets into one with m, drops shorted dummies and keeps every wiring capacitor, and signoff/pukres.toml simulates that netlist (doc/notes/extracted-run-time.md). A merged device takes one mismatch draw, as the schematic's m did. Magic counts the overlap of the MIM's top-plate metal over its bottom plate as wiring, about 6.6 fF on each 8.25 um bank unit and 42 fF on each 21.8 um C1 unit, so C1, C2 and the bank's step read about 5 % larger than the MIM model alone. The figures above include it.
+Magic's extraction, as signoff writes it, keeps every finger and unit as a device of its own, which made the tone transient three times longer. tools/merge_parallel.py merges the devices of one model and size on the same nets into one with m, drops shorted dummies and keeps every wiring capacitor, and signoff/pukres.toml and the resonator's own configuration simulate that netlist (doc/notes/extracted-run-time.md). A merged device takes one mismatch draw for all its fingers, and carries mult = m, which the kit divides that draw by, so its spread is that of its fingers drawn apart. Magic counts the overlap of the MIM's top-plate metal over its bottom plate as wiring, about 6.6 fF on each 8.25 um bank unit and 42 fF on each 21.8 um C1 unit, so C1, C2 and the bank's step read about 5 % larger than the MIM model alone. The figures above include it.
 
 The planted layout fault (tests/faults/bank_unit_route.patch) moves one bit-1 unit of the bank onto bit 2's plates. The bank's configuration catches it through bank_dnl at 2.13 to 2.16 LSB. The modulator's planted circuit fault (tests/faults/bias_rref_bridge.patch) bridges two sections of R_ref, and the new row dac_full_scale catches it at 0.79 to 0.82.
 
@@ -166,7 +172,7 @@ make test
 
 `make tone` ends with exit 0 and its plot whenever the transistor run has printed its figures, although `signoff sim` itself exits non-zero while the agreement row has no model to compare with. It fails when the run fails. A shortened run of the same target is one of the tests.
 
-`make test` is what CI runs (`.ci/run`): the pytest tests of the measurement code, the sizing loop and the main job, the pending list, the GDS and extraction of both drawn blocks (`make gds`), and then `signoff run` on signoff/pukres.toml, signoff/pukres_resonator.toml and signoff/pukres_capbank.toml side by side, over every corner. One bench at one corner is `make BENCH CORNER=tt` or `signoff sim signoff/pukres.toml BENCH --corner tt`, for the benches tuning, qtune, noise, cmfb, tone, idle, gmin, comparator, dac, resonator and op, and `make bank` and `make resonator_q` for the drawn blocks' own benches. Records too long for CI are `make sndr` (about an hour), `make sndr_budget` (the sizing loop with the measured transfers, about 15 minutes), `make startup`, `make comparator_offset` and `make crossings` (about an hour on 8 cores), in configurations under records/ that include signoff/pukres.toml.
+`make test` is what CI runs (`.ci/run`): the pytest tests of the measurement code, the sizing loop and the main job, the pending list, the GDS and extraction of both drawn blocks (`make gds`), and then `signoff run` on signoff/pukres.toml, signoff/pukres_resonator.toml and signoff/pukres_capbank.toml side by side, over every corner. One bench at one corner is `make BENCH CORNER=tt` or `signoff sim signoff/pukres.toml BENCH --corner tt`, for the benches tuning, qtune, noise, cmfb, tone, idle, gmin, comparator, dac, resonator and op, and `make bank`, `make resonator_q` and `make resonator_hd` for the drawn blocks' own benches. Records too long for CI are `make sndr` (the transistor loop at 2.004 and 2.000 MHz, about an hour and a half; `SNDR_ARGS=--schematic` for the schematic), `make resonator_range` (gm1 and gm2 at 2 MHz to 1.0 V, 12 samples at tt and ss_cold, about 15 minutes), `make sndr_budget` (the sizing loop with the measured transfers, about 15 minutes), `make startup`, `make comparator_offset` and `make crossings` (about an hour on 8 cores), in configurations under records/ that include signoff/pukres.toml or signoff/pukres_resonator.toml.
 
 ## Layout of the repository
 

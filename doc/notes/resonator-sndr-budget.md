@@ -49,7 +49,7 @@ A soft compression like the degenerated pair's needs its 10 % point near 0.65 V,
 
 ## With the transfers at 2 MHz on the drawn resonator
 
-The tables above took gm1's and gm2's transfers from the resonator bench's slow ramp on the schematic, which missed the adaptive tails' loss of linearity at 2 MHz on the extraction (doc/notes/adaptive-tail-extracted-speed.md). `make sndr_budget` now takes them from `resonator_range` on the drawn resonator at tt, and the loop's SNDR is read by the window-weighted method of doc/blocks.md, which reads the linear loop about 2 to 4 dB higher than the former one (commit 111e926, resonator of commit 322db10):
+The tables above took gm1's and gm2's transfers from the resonator bench's slow ramp on the schematic, which missed the adaptive tails' loss of linearity at 2 MHz on the extraction (doc/notes/adaptive-tail-extracted-speed.md). `make sndr_budget` now takes them from `resonator_range` on the drawn resonator at tt, and the loop's SNDR is read by the window-weighted method of doc/blocks.md, which reads the linear loop about 2 to 4 dB higher than the former one (`make sndr_budget` on commit 8fec1ca, resonator of commit 322db10):
 
 | Effect | worst SNDR (dB) | best SNDR (dB) |
 |---|---|---|
