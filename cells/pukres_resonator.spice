@@ -13,78 +13,77 @@ xr1p s1p t1 vss sky130_fd_pr__res_high_po w=1.41 l=5.0 ; two 1.43 kOhm halves, G
 xr1n t1 s1n vss sky130_fd_pr__res_high_po w=1.41 l=5.0
 * One tail at the midpoint, so its noise reaches both sides equally and leaves as common mode.
 * Separate tails sent about 20 nV/rtHz each to the input. The price is 0.19 V of DC across each half.
-xt1 t1 tailbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=25 ; 250 uA, 125 uA a side at rest
+xt1 t1 tailbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=13 ; 130 uA, with the adaptive copies 250 uA at rest
 
 * gm1 adaptive tail
-* The extra tail current grows with |v1| so that the falling side of the pair never starves.
-* A degenerated pair senses v1 alone: the common mode moves neither side's current, and with
-* the inputs near vdd or at ground both sides carry the same current or none. Each side's
-* current is copied into a node that sinks a little more than that side carries at rest, so
-* only the rising side drives its output diode. The diode's degeneration makes its copy grow
-* faster than the diode current, which fits the extra current to the pair's compression.
-xa1p a1p n1p a1p_source vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; weak inversion, 2/gm small beside the degeneration
-xa1n a1n n1n a1n_source vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xra1 a1p_source a1n_source vss sky130_fd_pr__res_high_po w=0.35 l=160 ; 160 kOhm, sets the slope, no DC across it
-xa1sp a1p_source nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 5 uA, half an nbias unit
-xa1sn a1n_source nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* The mirrors are L=2 because the copy sits at a larger vsd than its diode. At L=1 the
-* channel-length modulation outgrew the knee's 5 % at ff_hot and let the tail grow at mid swing.
-xa1lp a1p a1p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xa1ln a1n a1n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xa1cp a1p_rect a1p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xa1cn a1n_rect a1n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xa1kp a1p_rect nbias vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=2 ad=0.61 as=0.61 pd=4.78 ps=4.78 ; 5 % above the side's rest current, the knee
-xa1kn a1n_rect nbias vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=2 ad=0.61 as=0.61 pd=4.78 ps=4.78
-xa1dp a1p_rect a1p_rect a1p_degen vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; W=2 keeps the copies saturated on the midpoint's 0.2 V at ss_cold
-xa1dn a1n_rect a1n_rect a1n_degen vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xra1dp a1p_degen vss vss sky130_fd_pr__res_high_po w=0.35 l=46 ; 46 kOhm, 0.09 to 0.23 V at 2 to 5 uA
-xra1dn a1n_degen vss vss sky130_fd_pr__res_high_po w=0.35 l=46
-xa1tp t1 a1p_rect vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=6 ; 66 uA in all at 0.45 V at tt, gate pole near 40 MHz
-xa1tn t1 a1n_rect vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=6
+* The tail grows with |v1| so that the falling side of the pair never starves. Two PMOS sides,
+* their gates AC-coupled to n1p and n1n, and a third device C, its gate coupled to both, share
+* a source node fed by a fixed current. A common-mode move shifts all three gates and the source
+* node alike and changes no current. A differential swing turns the sides' degenerated currents
+* up and down, and beyond a knee the falling side cuts off; C's share falls with the square of
+* the swing near rest and the sides' sum grows by as much. The sum feeds one NMOS diode, which
+* never runs dry, and its copies form part of the tail. Knee and slope are mostly resistor
+* ratios, as Gm and the bias are; the sides' weak-inversion 1/gm leaves a spread of about 1 % in
+* the correction from -40 to 85 C. The wiring on the gate nodes costs a few percent of coupling.
+xa1cp a1p n1p sky130_fd_pr__cap_mim_m3_1 w=21.8 l=21.8 ; 0.96 pF onto a side's gate; bottom plate on the node
+xa1cn a1n n1n sky130_fd_pr__cap_mim_m3_1 w=21.8 l=21.8
+xa1ccp a1c n1p sky130_fd_pr__cap_mim_m3_1 w=21.8 l=21.8 m=3 ; C's gate is six sides wide, so three times a side's cap from each node: the same share of the common mode
+xa1ccn a1c n1n sky130_fd_pr__cap_mim_m3_1 w=21.8 l=21.8 m=3
+xra1bp a1p sqbias vdd sky130_fd_pr__res_high_po w=0.35 l=1000 ; 1 MOhm, corner near 170 kHz with the cap
+xra1bn a1n sqbias vdd sky130_fd_pr__res_high_po w=0.35 l=1000
+xra1bc a1c sqbias vdd sky130_fd_pr__res_high_po w=0.35 l=167 ; 167 kOhm on six times the cap, the same corner, so a common-mode move reaches C as it reaches the sides
+xa1p a1d a1p a1p_source vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 2.5 uA at rest, the bias copy's density
+xa1n a1d a1n a1n_source vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xra1p a1x a1p_source vss sky130_fd_pr__res_high_po w=1.41 l=42 ; 10 kOhm, knee and slope with the 2.5 uA rest current and the copies, trimmed on the extraction
+xra1n a1x a1n_source vss sky130_fd_pr__res_high_po w=1.41 l=42
+xa1c vss a1c a1c_source vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=1.5 ad=34.8 as=34.8 pd=240.58 ps=240.58 ; six sides at their density, 15 uA at rest, so the sides can grow to 20 uA before C cuts off
+xra1c a1x a1c_source vss sky130_fd_pr__res_high_po w=1.41 l=7 ; 1.7 kOhm, a sixth of a side's resistor
+xa1s a1x pbias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; two pbias units, 20 uA into the shared source node
+xa1d a1d a1d vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 5 uA at rest, pole near 25 MHz with its copies (its gm over their gate area)
+xa1t t1 a1d vss vss sky130_fd_pr__nfet_01v8_lvt w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58 ; 24 times the diode, 120 uA of the tail at rest; L=1 keeps the tail's output resistance, which holds down the common-mode latch
 
-* extra current returned to node 2
-* The drains' common mode gets the extra tail current back from these sources. Left to the
-* CMFB injectors, whose range is 40 uA, a DC offset on node 1 drove the other node's common
-* mode out of range and held the core in a second operating point.
-xa1rp a1_return a1p_rect vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; a sixth of the extra current
-xa1rn a1_return a1n_rect vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xa1rd a1_return a1_return vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xa1op n2p a1_return vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3 ; three times the diode a side, the whole extra current
-xa1on n2n a1_return vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3
+* extra current returned to node 2 through the loads
+* A copy of the diode adds to the load bias, so every load grows by about half the tail's
+* average extra current and the CMFB injectors keep most of their range for the load-to-tail
+* error. The loads' bias gate holds tens of pF, so only the average passes, and its noise is
+* common mode. A larger share moved the loads with the squarer's vsd and left node 1 and
+* node 2 80 mV under the reference at ss_cold.
+xa1l pload a1d vss vss sky130_fd_pr__nfet_01v8_lvt w=1.45 l=1 ad=0.42 as=0.42 pd=3.48 ps=3.48 ; 0.29 of the diode, 1.5 uA of the load bias at rest
 
 * gm2, node 2 to node 1, inverted
 xm2p n1p n2p s2p vss sky130_fd_pr__nfet_01v8_lvt w=300 l=0.5 ad=87 as=87 pd=600.6 ps=600.6 ; as gm1
 xm2n n1n n2n s2n vss sky130_fd_pr__nfet_01v8_lvt w=300 l=0.5 ad=87 as=87 pd=600.6 ps=600.6
 xr2p s2p t2 vss sky130_fd_pr__res_high_po w=1.41 l=5.0 ; as gm1
 xr2n t2 s2n vss sky130_fd_pr__res_high_po w=1.41 l=5.0
-xt2 t2 tailbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=25 ; as gm1
+xt2 t2 tailbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=13 ; as gm1
 
 * gm2 adaptive tail, as gm1 on node 2
-xa2p a2p n2p a2p_source vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xa2n a2n n2n a2n_source vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xra2 a2p_source a2n_source vss sky130_fd_pr__res_high_po w=0.35 l=160
-xa2sp a2p_source nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xa2sn a2n_source nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xa2lp a2p a2p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xa2ln a2n a2n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xa2cp a2p_rect a2p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xa2cn a2n_rect a2n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xa2kp a2p_rect nbias vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=2 ad=0.61 as=0.61 pd=4.78 ps=4.78
-xa2kn a2n_rect nbias vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=2 ad=0.61 as=0.61 pd=4.78 ps=4.78
-xa2dp a2p_rect a2p_rect a2p_degen vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xa2dn a2n_rect a2n_rect a2n_degen vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xra2dp a2p_degen vss vss sky130_fd_pr__res_high_po w=0.35 l=46
-xra2dn a2n_degen vss vss sky130_fd_pr__res_high_po w=0.35 l=46
-xa2tp t2 a2p_rect vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=6
-xa2tn t2 a2n_rect vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=6
+xa2cp a2p n2p sky130_fd_pr__cap_mim_m3_1 w=21.8 l=21.8
+xa2cn a2n n2n sky130_fd_pr__cap_mim_m3_1 w=21.8 l=21.8
+xa2ccp a2c n2p sky130_fd_pr__cap_mim_m3_1 w=21.8 l=21.8 m=3
+xa2ccn a2c n2n sky130_fd_pr__cap_mim_m3_1 w=21.8 l=21.8 m=3
+xra2bp a2p sqbias vdd sky130_fd_pr__res_high_po w=0.35 l=1000
+xra2bn a2n sqbias vdd sky130_fd_pr__res_high_po w=0.35 l=1000
+xra2bc a2c sqbias vdd sky130_fd_pr__res_high_po w=0.35 l=167
+xa2p a2d a2p a2p_source vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xa2n a2d a2n a2n_source vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xra2p a2x a2p_source vss sky130_fd_pr__res_high_po w=1.41 l=42
+xra2n a2x a2n_source vss sky130_fd_pr__res_high_po w=1.41 l=42
+xa2c vss a2c a2c_source vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=1.5 ad=34.8 as=34.8 pd=240.58 ps=240.58
+xra2c a2x a2c_source vss sky130_fd_pr__res_high_po w=1.41 l=7
+xa2s a2x pbias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xa2d a2d a2d vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xa2t t2 a2d vss vss sky130_fd_pr__nfet_01v8_lvt w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
 
 * extra current returned to node 1, as gm1
-xa2rp a2_return a2p_rect vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xa2rn a2_return a2n_rect vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xa2rd a2_return a2_return vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xa2op n1p a2_return vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3
-xa2on n1n a2_return vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3
+xa2l pload a2d vss vss sky130_fd_pr__nfet_01v8_lvt w=1.45 l=1 ad=0.42 as=0.42 pd=3.48 ps=3.48
 
+* squarer gate bias: a copy of two sides on 5 uA under 80 kOhm, so the shared source nodes rest
+* about 0.4 V under vdd and their pbias units stay saturated at 1.62 V
+xsqb sqbias sqbias sqb_source vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xrsqb sqb_top sqb_source vss sky130_fd_pr__res_high_po w=1.41 l=21 ; half a side's resistor at twice its width
+xrsqt vdd sqb_top vss sky130_fd_pr__res_high_po w=0.35 l=80 ; 80 kOhm, the pbias units' headroom against a rising common mode
+xsqbn sqbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; half an nbias unit
 * loads, 10 uA units
 * The loads supply 80 to 90 % of what the node sinks, so the CMFB injectors source 12 to 19 uA
 * a side at rest and keep their 0 to 40 uA range for the load-to-tail error.
@@ -97,10 +96,10 @@ xl2n n2n pload l2n vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=8
 xrl2p vdd l2p vss sky130_fd_pr__res_high_po w=0.69 l=39.3 m=10
 xrl2n vdd l2n vss sky130_fd_pr__res_high_po w=0.69 l=39.3 m=10
 
-* load bias, one degenerated unit on one nbias unit
+* load bias, one degenerated unit on 10 uA
 xlb pload pload lb vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xrlb vdd lb vss sky130_fd_pr__res_high_po w=0.69 l=39.3
-xlbn pload nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlbn pload nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2.9 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 7 uA, with the adaptive tails' 3 uA the unit's 10 uA; the unit's width holds the ratio over the corners
 
 * Q enhancement on node 1
 * Node 1 is chosen because its damping is referred to 1/Q through C1 alone, which moves
@@ -175,9 +174,13 @@ xi2n n2n cmctl2 i2n_source vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.
 xri2n vdd i2n_source vss sky130_fd_pr__res_high_po w=0.35 l=5
 
 * C1 and the fixed part of C2, top plates alternated so each node sees half the bottom plates
-xc1a n1p n1n sky130_fd_pr__cap_mim_m3_1 w=21.8 l=21.8 m=10 ; 20 x 0.96 pF, C1 = 19.3 pF, centres the range between the RC extremes
-xc1b n1n n1p sky130_fd_pr__cap_mim_m3_1 w=21.8 l=21.8 m=10
-xc2a n2p n2n sky130_fd_pr__cap_mim_m3_1 w=19.65 l=19.65 m=5 ; 10 x 0.78 pF, 135 bank LSBs with the parasitics, code 0 at 2.17 MHz with res and cap high at 85 C
-xc2b n2n n2p sky130_fd_pr__cap_mim_m3_1 w=19.65 l=19.65 m=5
+* Each node also sees its squarer's coupling caps: C's gate stays still for a differential
+* signal, so its three units from each node act as 1.44 pF across the node, and a side's unit
+* adds about 0.1 pF through its gate. C1 and C2's fixed part are that much smaller than before
+* the squarer, so the tuning range stays where it was.
+xc1a n1p n1n sky130_fd_pr__cap_mim_m3_1 w=20.6 l=20.6 m=10 ; 20 x 0.87 pF, C1 = 17.3 pF and 1.6 pF of the squarer, centres the range between the RC extremes
+xc1b n1n n1p sky130_fd_pr__cap_mim_m3_1 w=20.6 l=20.6 m=10
+xc2a n2p n2n sky130_fd_pr__cap_mim_m3_1 w=17 l=17 m=5 ; 10 x 0.59 pF and 1.6 pF of the squarer, 135 bank LSBs with the parasitics as before
+xc2b n2n n2p sky130_fd_pr__cap_mim_m3_1 w=17 l=17 m=5
 
 .ends pukres_resonator

@@ -209,18 +209,20 @@ covering run has not been made yet says so.
      - Blocks sndr on the transistors; a model fed from the ramp would read several dB
        better than the circuit
      - A 2 MHz distortion bench and row in the resonator's own configuration, the 10 %
-       point and the sizing loop's transfers from a 2 MHz run on the extraction. One
-       recorded attempt at a faster adaptive path (an AC-coupled squarer) met the row but
-       made the core's common mode unstable and was not kept
-       (doc/notes/resonator-linear-range.md, fifth attempt); the row stays in
-       signoff/pending.
-     - ``resonator_hd`` on the extraction: third harmonic at 0.43 V of 1.90, 1.86 and
-       1.64 % at tt, ss_cold and ff_hot against 0.19 to 0.20 % on the schematic, and 1.64
-       to 2.02 % over three samples (row hd3_2mhz, missed and pending).
-       ``make resonator_range``: 10 % point 410 to 435 mV at tt and 390 to 420 mV at
-       ss_cold over 12 samples. ``make sndr_budget``: 43.5 to 51.0 dB with every measured
-       effect. Transistor SNDR on the extraction and the schematic at 2.004 and 2.000 MHz
-       (``make sndr``), README.
+       point and the sizing loop's transfers from a 2 MHz run on the extraction. The
+       adaptive tails were redrawn around a squarer that is AC-coupled to the input and
+       blind to its common mode, with no starved node (doc/notes/resonator-linear-range.md,
+       sixth attempt); the fifth attempt, AC-coupled but not blind to the common mode, made
+       the core's common mode unstable and was not kept. C1 and C2's fixed part shrank by
+       the squarer's coupling caps.
+     - Before, on the extraction of commit 322db10: ``resonator_hd`` read 1.90, 1.86 and
+       1.64 % at tt, ss_cold and ff_hot (0.19 to 0.20 % on the schematic), and
+       ``make resonator_range`` a 10 % point of 410 to 435 mV at tt and 390 to 420 mV at
+       ss_cold over 12 samples. After, on the redrawn resonator: ``resonator_hd`` 0.099,
+       0.177 and 0.165 % nominal and 0.098 to 0.227 % over three samples a corner (row
+       hd3_2mhz, met); ``make resonator_range`` 630 to 715 mV at tt and 645 to 700 mV at
+       ss_cold over 12 samples (resonator_linearity, pending). Transistor SNDR on the extraction and the schematic at
+       2.004 and 2.000 MHz (``make sndr``), README.
 
 Gm_in at 150 uS
 ---------------

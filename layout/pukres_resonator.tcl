@@ -125,8 +125,8 @@ proc chain {name w total {seg 27.2} {trim 0}} {
 }
 
 set gm    [mos gm nfet_01v8_lvt 30 0.5 1]
-set taill [mos taill nfet_01v8 16 2 23]
-set tailr [mos tailr nfet_01v8 16 2 27]
+set taill [mos taill nfet_01v8 16 2 11]
+set tailr [mos tailr nfet_01v8 16 2 15]
 set tdum  [mos tdum nfet_01v8 16 2 1]
 set tq    [mos tq nfet_01v8 8 2 4]
 set tb    [mos tb nfet_01v8 8 2 2]
@@ -142,15 +142,14 @@ set dp    [mos d pfet_01v8_lvt 2 1 1]
 set ip    [mos i pfet_01v8_lvt 8 1 1]
 
 # adaptive tails
-set sense [mos sense nfet_01v8_lvt 2 1 1] ; # halves of the W=4 detector
-set sink  [mos sink nfet_01v8 1 2 4] ; # both W=2 sinks, two fingers each
-set sdum  [mos sdum nfet_01v8 1 2 1]
-set knee  [mos knee nfet_01v8 1.05 2 4] ; # both W=2.1 knees, two fingers each
-set kdum  [mos kdum nfet_01v8 1.05 2 1]
-set small [mos small nfet_01v8_lvt 2 0.35 1] ; # W=2 diodes and return sinks
-set copy  [mos copy nfet_01v8_lvt 2 0.35 6] ; # the m=6 copies, W=2 a finger
-set mirror [mos mirror pfet_01v8_lvt 8 2 1] ; # L=2 for the copies' larger vsd
-set ret   [mos ret pfet_01v8_lvt 2 0.5 1]
+set adapt [mos adapt nfet_01v8_lvt 5 1 13] ; # 12 tail copies and the diode finger
+set adaptr [mos adaptr nfet_01v8_lvt 5 1 12] ; # the other 12 tail copies
+set adum  [mos adum nfet_01v8_lvt 5 1 1]
+set sqdum [mos sqdum pfet_01v8_lvt 10 1.5 1]
+set lcopy [mos lcopy nfet_01v8_lvt 1.45 1 1] ; # the diode's copy into the load bias
+set n4l   [mos n4l nfet_01v8 4 2.9 1]
+set bsink [mos bsink nfet_01v8 1 2 2] ; # the squarer bias sink, W=2 as two fingers
+set sq    [mos sq pfet_01v8_lvt 10 1.5 1] ; # squarer sides, common device C and bias copy, in 10 um units
 
 set rdeg  [res rdeg 1.41 5 1]
 set rl1   [res rl1 0.69 39.3 1]
@@ -166,10 +165,12 @@ set rref  [chain rref 0.69 219.5 40 1]
 set r20   [res r20 0.35 20 1]
 set r5    [res r5 0.35 5 1]
 set r4    [res r4 0.35 4 1]
-set rsense [chain rsense 0.35 160 26.7 1]
-# Keep the diode resistors at an odd segment count: an even chain has both ends at the top,
-# where the one degeneration net given would short it.
-set rdiode [chain rdiode 0.35 46 15.4 1]
+set rside [res rside 1.41 42 1] ; # squarer side source resistors
+set rcom  [res rcom 1.41 7 1] ; # C's source resistor
+set rsqb  [res rsqb 1.41 21 1] ; # bias copy's source resistor
+set rtop  [res rtop 0.35 80 1] ; # bias copy's headroom resistor
+set rb    [chain rb 0.35 1000 30 1]
+set r167  [chain r167 0.35 167 30 1]
 
 # rows
 
@@ -307,6 +308,7 @@ proc row {kind ybot x0 units {tapevery 10.0} {order {{} {}}} {gap 0.6}} {
     if {$kind eq "p"} {
         lappend nwells [list [expr {$x0 - 2.0}] [expr {$tb - 1.0}] [expr {$x1 + 2.0}] [expr {$tt + 1.0}]]
     }
+    puts "ROW $kind ybot=$ybot top=[expr {$tt + 1.0}] x1=$x1"
     return [list [expr {$tt + 1.0}] $x1]
 }
 
@@ -336,11 +338,19 @@ proc abba {a b n} {
     return $out
 }
 
+# a resistor chain ending at both sides, or both ends on top
+proc rpair {cell a b} {
+    global pins
+    lassign $pins($cell) up down
+    if {[llength $up] == 1} { return [list $cell $a $b 1.0] }
+    return [list $cell [list $a $b] {} 1.0]
+}
+
 load $top -silent
 box 0 0 0 0
 
 # spine channel on the left, rows to its right
-set nspine 56
+set nspine 66
 set x0 [expr {2.0 + $nspine * 0.7 + 2.0}]
 set y 0.0
 
@@ -372,46 +382,19 @@ lappend units $dgm {*}[abbarow p n 10 gm2] $dgm tap
 # then the Q pair, CMFB pairs and nbias mirrors
 set dq [list $qp vss vss]
 lappend units $dq [list $qp n1n {n1p sqp}] [list $qp n1p {n1n sqn}] [list $qp n1p {n1n sqn}] [list $qp n1n {n1p sqp}] $dq
-lappend units [list $n4 vss vss 1.0] [list $n4 nbias {pload vss}] [list $n4 nbias {e1 vss}] [list $n4 nbias {e2 vss}] [list $n4 vss vss]
+lappend units [list $n4 vss vss 1.0] [list $n4l nbias {pload vss}] [list $n4 nbias {e1 vss}] [list $n4 nbias {e2 vss}] [list $n4 vss vss]
 lappend units [list $en vss vss 1.0]
 foreach k {1 2} {
     lappend units [list $en cm$k [list e${k}s e${k}s_source]] [list $en vref [list cmctl$k e${k}r_source]]
 }
 lappend units [list $en vss vss]
 
-# adaptive-tail detectors: the pair interdigitated in halves, its sinks as ABBA fingers of one
-# cell, then the resistors, drawn upside down so every pin of the sources and of the
-# degeneration lands on the tracks below. gm2's diodes go to the resistor row, which keeps
-# this row within the width of the loads.
-proc diodes {k} {
-    global small rdiode
-    set units [list [list $small vss vss]]
-    foreach who {p n} {
-        lappend units [list $small a$k${who}_rect [list a$k${who}_rect a$k${who}_degen]]
-    }
-    lappend units [list $small vss vss 1.0]
-    foreach who {p n} {
-        lappend units [list $rdiode a$k${who}_degen vss 1.0 v]
-    }
-    return $units
-}
-foreach k {1 2} {
-    lappend units [list $sense vss vss]
-    set i 0
-    foreach who {p n n p} {
-        lappend units [list $sense n$k$who [list a$k$who a$k${who}_source] "" [expr {$i % 2}]]
-        incr i
-    }
-    lappend units [list $sense vss vss 1.0]
-    lappend units [list $sdum vss vss] [list $sink nbias [list a${k}p_source vss a${k}n_source vss a${k}p_source]] [list $sdum vss vss 1.0]
-    lappend units [list $rsense [list a${k}p_source a${k}n_source] {} 1.0 v]
-}
-lappend units {*}[diodes 1]
 lassign [row n $y $x0 $units 10.0 {{n1p vss n1n t1 n2p t2 n2n nbias} {s1p n2n n2p s1n s2p n1p n1n s2n sqp vss sqn}}] y
 
 # tails: t1 and t2 drains alternate, so the fingers run t1 t2 t2 t1 t1 and each tail has a
-# single finger at one end. With 25 fingers a tail the centroids meet only if one finger
-# place is left empty, so the array is split there into two cells one finger pitch apart.
+# single finger at one end. With 13 fingers a tail the centroids meet only if one finger
+# place is left empty after the eleventh, so the array is split there into two cells one
+# finger pitch apart.
 proc tailcols {first last} {
     set cols {}
     for {set i $first} {$i <= $last} {incr i} {
@@ -427,22 +410,28 @@ set pitch_tail [expr {[lindex $left 1 0] - [lindex $left 0 0]}]
 set hole [expr {$pitch_tail - ([lindex $bbox($taill) 2] - [lindex $left end 0]) - ([lindex $right 0 0] - [lindex $bbox($tailr) 0])}]
 set dt [list $tdum vss vss]
 set dt8 [list $tdum8 vss vss]
-set units [list $dt [list $taill tailbias [tailcols 0 11] $hole] [list $tailr tailbias [tailcols 12 25]] $dt]
+set units [list $dt [list $taill tailbias [tailcols 0 5] $hole] [list $tailr tailbias [tailcols 6 13]] $dt]
 lappend units $dt8 [list $tq tailbias {vss sqp vss sqn vss}] [list $tb taildiode {vss taildiode vss}] $dt8
 
-# adaptive-tail knees as ABBA fingers of one cell, then the tail copies and the return sinks,
-# each pair in one orientation
-foreach k {1 2} {
-    lappend units [list $kdum vss vss 1.0] [list $knee nbias [list a${k}p_rect vss a${k}n_rect vss a${k}p_rect]] [list $kdum vss vss 1.0]
-    lappend units [list $small vss vss]
-    foreach who {p n} {
-        lappend units [list $copy a$k${who}_rect [list vss t$k vss t$k vss t$k vss]]
+# adaptive tails: each diode's finger at the centre of its 24 copies, beside a tap column,
+# between dummies; the copies into the load bias and the squarer bias sink beside
+proc adaptcols {k side} {
+    set cols {}
+    for {set j 0} {$j <= ($side eq "left" ? 13 : 12)} {incr j} {
+        if {$side eq "left"} {
+            lappend cols [expr {$j % 2 == 0 ? "vss" : ($j == 13 ? "a${k}d" : "t$k")}]
+        } else {
+            lappend cols [expr {$j % 2 == 0 ? "vss" : "t$k"}]
+        }
     }
-    foreach who {p n} {
-        lappend units [list $small a$k${who}_rect [list a${k}_return vss]]
-    }
-    lappend units [list $small vss vss 1.0]
+    return $cols
 }
+foreach k {1 2} {
+    lappend units [list $adum vss vss 1.0] [list $adapt a${k}d [adaptcols $k left]] tap
+    lappend units [list $adaptr a${k}d [adaptcols $k right]] [list $adum vss vss]
+    lappend units [list $lcopy a${k}d {pload vss}]
+}
+lappend units [list $bsink nbias {vss sqbias vss} 1.0]
 lassign [row n $y $x0 $units 10.0 {{} {vss t1 t2 sqp taildiode sqn}}] y
 
 # Q resistors, binary weighted from one segment between end dummies, then the CMFB sense,
@@ -451,12 +440,6 @@ lassign [row n $y $x0 $units 10.0 {{} {vss t1 t2 sqp taildiode sqn}}] y
 # the devices, flipped where the chain ends at the top. With the switches in the first row, the
 # halves ran side by side on spines and tracks, and 40 fF across an open switch is 2 MOhm at
 # 2 MHz, which took more than half of bit 0's step.
-proc rpair {cell a b} {
-    global pins
-    lassign $pins($cell) up down
-    if {[llength $up] == 1} { return [list $cell $a $b 1.0] }
-    return [list $cell [list $a $b] {} 1.0]
-}
 set units [list [list $rqd vss vss 1.0] [rpair $rq sqp sqn]]
 lappend units [rpair $rq4 sqp q4a] [list $sw2 q4 {q4a q4b}] tap [rpair $rq4 sqn q4b]
 foreach b {3 2 1 0} {
@@ -478,7 +461,13 @@ foreach k {1 2} {
 proc rl {node who} { global rl1; list $rl1 vdd l$node$who 0.6 }
 set drl [list $rl1 vss vss 0.6]
 lappend units $drl {*}[lmap who [abba p n 11] {rl 1 $who}] {*}[lmap who [abba p n 10] {rl 2 $who}] [list $rl1 vdd lb 0.6] $drl
-lappend units tap {*}[diodes 2] tap
+
+# squarer source resistors about the bias copy's, between dummies
+set drsq [list $rside vss vss 0.6]
+lappend units tap $drsq [list $rside a1x a1p_source 0.6] [list $rside a1x a1n_source 0.6] [list $rcom a1x a1c_source 0.6]
+lappend units [list $rsqb sqb_top sqb_source 0.6] [list $rtop vdd sqb_top 0.6]
+lappend units [list $rcom a2x a2c_source 0.6] [list $rside a2x a2p_source 0.6] [list $rside a2x a2n_source 0.6] $drsq
+lappend units tap
 
 # sqp and sqn apart, with a quiet track between them on every row
 set above {q4 q3a q3b q2a q2b q1a q1b q0a q0b vss n1p cm1 n1n vdd n2p cm2 n2n taildiode sqp tailbias sqn}
@@ -505,25 +494,33 @@ set dl [list $load vdd vdd]
 lappend units $dl {*}[abbarow p n 11 load1] $dl tap $dl {*}[abbarow p n 10 load2] [list $load pload {pload lb}] $dl
 lassign [row p $y $x0 $units 16.0 {{} {l1p n1p n1n l1n l2p n2p n2n l2n}}] y
 
-# adaptive-tail PMOS row: diode loads between their copies, then the return diode at the centre
-# of its outputs, placed so the two outputs share one centroid.
+# adaptive-tail PMOS row: each squarer's sides ABBA inside its C, the bias copy at the centre
+# of the two squarers, each squarer's source current at its outer end, then the gate bias chains
 # The row sits under the bypass caps and the buses, which use m3 and above only.
-set units {}
-foreach k {1 2} other {2 1} {
-    set dmirror [list $mirror vdd vdd]
-    lappend units $dmirror
-    lappend units [list $mirror a${k}p [list a${k}p_rect vdd]] [list $mirror a${k}p [list a${k}p vdd]]
-    lappend units [list $mirror a${k}n [list a${k}n vdd]] [list $mirror a${k}n [list a${k}n_rect vdd]] $dmirror
-    lappend units [list $ret vdd vdd 1.0]
-    foreach who {p n n r p p n} {
-        set drain [expr {$who eq "r" ? "a${k}_return" : "n$other$who"}]
-        lappend units [list $ret a${k}_return [list $drain vdd]]
+proc squnits {k} {
+    global sq
+    set units {}
+    foreach who {c c c c c c p n n p c c c c c c} {
+        set drain [expr {$who eq "c" ? "vss" : "a${k}d"}]
+        lappend units [list $sq a$k$who [list $drain a$k${who}_source]]
     }
-    lappend units [list $ret vdd vdd 1.0]
+    return $units
 }
-# node tracks apart, a quiet or slow net between each pair
-set order {n1p vdd n1n a2_return a2p a2n a2p_rect a2n_rect a1p_rect a1n_rect a1p a1n n2p a1_return n2n}
-row p $y $x0 $units 10.0 [list {} $order]
+set units [list [list $p8 pbias {a1x vdd}] [list $p8 pbias {a1x vdd}] [list $sqdum vdd vdd]]
+lappend units {*}[squnits 1] {*}[lrepeat 4 [list $sq sqbias {sqbias sqb_source}]] {*}[squnits 2]
+lappend units [list $sqdum vdd vdd] [list $p8 pbias {a2x vdd}] [list $p8 pbias {a2x vdd}] tap
+
+# the squarers' gate bias chains, whose bodies are this row's well; the row's gap of 1.2 um
+# keeps them 0.525 um from the N+ taps
+foreach k {1 2} {
+    foreach who {p n} {
+        lappend units [rpair $rb a$k$who sqbias]
+    }
+    lappend units [rpair $r167 a${k}c sqbias]
+}
+# node, gate and diode tracks apart, a quiet or slow net between each pair
+set order [list {a1p sqbias a1n vdd a1c pbias a2p a2c a2n} {a1p_source a1d a1n_source a1x a1c_source sqb_source a2c_source a2x a2p_source a2d a2n_source}]
+row p $y $x0 $units 10.0 $order 1.2
 
 foreach t $taps {
     lassign $t kind net ty tx1 tx2
@@ -544,8 +541,9 @@ proc mim {name w} {
     sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $w l $w]]
     return $cell
 }
-set c1 [mim c1 21.8]
-set c2 [mim c2 19.65]
+set c1 [mim c1 21.8] ; # coupling caps and the field's dummy ring
+set c1f [mim c1f 20.6] ; # C1
+set c2 [mim c2 17.0]
 set cs [mim cs 7]
 load $top
 
@@ -564,7 +562,7 @@ proc placemim {cell w x y} {
 
 set buses {vss n1p cm1 n1n cm2 n2p n2n}
 set bpitch 2.4
-set ybus [expr {$y + 27.0}]
+set ybus [expr {$y + 37.0}]
 set i 0
 foreach net $buses {
     set by($net) [expr {$ybus - $i * $bpitch}]
@@ -579,12 +577,42 @@ set xfirst [expr {$x0 + 12.0}]
 set xlast [expr {$xfirst + 7 * $px}]
 set xcs [list [expr {$xfirst - 6.5}] [expr {$xfirst + 5.5}] [expr {$xlast - 5.5}] [expr {$xlast + 6.5}]]
 foreach {tnet bnet} {n1p cm1 n1n cm1 n2p cm2 n2n cm2} xs $xcs {
-    set yc [expr {$y + 6.0}]
+    set yc [expr {$y + 16.0}]
     lassign [placemim $cs 7 $xs $yc] xt xp
     via4pad $xt $yc
     rect m4 [expr {$xp - 0.7}] [expr {$yc - 0.7}] [expr {$xp - 0.3}] [expr {$yc + 0.7}]
     via4pad $xp $yc
     lappend mimwires [list $tnet $xt $yc] [list $bnet $xp $yc]
+}
+
+# adaptive tails' coupling caps over the PMOS rows, which have no m3, in two rows half a column
+# apart, so that the upper row's wires pass between the lower row's terminals. They meet
+# buses of their own below them: wires up to the field's buses would cross its columns.
+set lbuses {a1p n1p a1c n1n a1n a2p n2p a2c n2n a2n}
+set ccx [expr {$xfirst + 1.0}]
+set i 0
+foreach net $lbuses {
+    set lby($net) [expr {$y - $py - 13.0 - $i * $bpitch}]
+    incr i
+}
+# Each side has one unit from its own node, C three from each node.
+foreach r {0 1} kinds {{{a1p n1p} {a1c n1n} {a1c n1p} {a1c n1n} {a1c n1p} {a1c n1n} {a1c n1p} {a1n n1n}} {{a2p n2p} {a2c n2n} {a2c n2p} {a2c n2n} {a2c n2p} {a2c n2n} {a2c n2p} {a2n n2n}}} {
+    set yc [expr {$y - $r * $py}]
+    set i 0
+    foreach kind $kinds {
+        set xc [expr {$ccx + $r * 6.5 + $i * $px}]
+        lassign [placemim $c1 21.8 $xc $yc] xt xp
+        via4pad $xt $yc
+        rect m4 [expr {$xp - 0.7}] [expr {$yc - 0.7}] [expr {$xp - 0.3}] [expr {$yc + 0.7}]
+        via4pad $xp $yc
+        foreach net $kind x [list $xt $xp] {
+            set b $lby($net)
+            rect m5 [expr {$x - 1.0}] [expr {$b - 1.0}] [expr {$x + 1.0}] [expr {$yc + 1.0}]
+            rect via4 [expr {$x - 0.59}] [expr {$b - 0.59}] [expr {$x + 0.59}] [expr {$b + 0.59}]
+            lappend lbusx($net) $x
+        }
+        incr i
+    }
 }
 
 # field: C1 in columns 1 to 4, C2 in 5 and 6, ring of dummies
@@ -608,8 +636,8 @@ for {set c 0} {$c < 8} {incr c} {
             }
             continue
         }
-        set w [expr {[string match c1* $kind] ? 21.8 : 19.65}]
-        set cell [expr {[string match c1* $kind] ? $c1 : $c2}]
+        set w [expr {[string match c1* $kind] ? 20.6 : 17.0}]
+        set cell [expr {[string match c1* $kind] ? $c1f : $c2}]
         lassign [placemim $cell $w $xc $yc] xt xp
         set nodes [dict get {c1a {n1p n1n} c1b {n1n n1p} c2a {n2p n2n} c2b {n2n n2p}} $kind]
         via4pad $xt $yc
@@ -634,15 +662,17 @@ set xright [expr {$xlast + 13.0}]
 
 # spines
 
-# The resonator nodes and the Q-pair sources go first, each between two quiet spines, so that
-# no node couples to another along the channel.
+# The resonator nodes, the Q-pair sources and the adaptive tails' gates and diodes go first,
+# each between two quiet spines, so that no node couples to another along the channel.
 set count [dict create]
-foreach net {vss n1p vdd n1n tailbias n2p pload n2n nbias sqp taildiode sqn} { dict set count $net 9 }
+foreach net {vss n1p vdd n1n tailbias n2p pload n2n nbias sqp taildiode sqn q4 a1p q3 a1n q2 a2p q1 a2n q0 a1d pbias a2d sqbias a1c sqb_source a2c} {
+    dict set count $net 9
+}
 foreach t $tracks {
     set net [lindex $t 0]
     dict incr count $net
 }
-foreach net [concat $buses {q4 q3 q2 q1 q0 pbias}] { dict set count $net 9 }
+foreach net [concat $buses $lbuses {q4 q3 q2 q1 q0 pbias}] { dict set count $net 9 }
 set i 0
 foreach net [dict keys $count] {
     if {[dict get $count $net] < 2} continue
@@ -672,6 +702,13 @@ foreach net $buses {
     set b $by($net)
     set bx2 [expr {[lindex [lsort -real $busx($net)] end] + 1.0}]
     if {$net in {n2p n2n}} { set bx2 $xright }
+    rect m4 [expr {$sx($net) - 0.7}] [expr {$b - 0.7}] $bx2 [expr {$b + 0.7}]
+    rect via3 [expr {$sx($net) - 0.2}] [expr {$b - 0.2}] [expr {$sx($net) + 0.2}] [expr {$b + 0.2}]
+    lappend sy($net) $b
+}
+foreach net $lbuses {
+    set b $lby($net)
+    set bx2 [expr {[lindex [lsort -real $lbusx($net)] end] + 1.0}]
     rect m4 [expr {$sx($net) - 0.7}] [expr {$b - 0.7}] $bx2 [expr {$b + 0.7}]
     rect via3 [expr {$sx($net) - 0.2}] [expr {$b - 0.2}] [expr {$sx($net) + 0.2}] [expr {$b + 0.2}]
     lappend sy($net) $b

@@ -6,4 +6,4 @@ Cause: each side's current is copied into a rectifying node that sinks 5 % more 
 
 A shorter layout alone would not do: in a scratch copy of the schematic, 40 fF more on each rectifier node and 20 fF on each mirror node, about what a compact cluster beside the tails would add, already give 0.29 to 0.33 %, and 80 and 40 fF give 0.41 to 0.62 %. On the schematic, mismatch alone put five samples at ss_cold between 0.17 and 0.50 % (design review R21).
 
-Not fixed yet. A shaping with no starved node, AC-coupled to the input, met the third-harmonic row on the extraction but made the core's common mode unstable; doc/notes/resonator-linear-range.md (fifth attempt) gives its figures, why it failed and what the next attempt needs. hd3_2mhz stays in signoff/pending.
+Fix: a shaping with no starved node, AC-coupled to the input and blind to its common mode (doc/notes/resonator-linear-range.md, sixth attempt). The squarer's summed current feeds one NMOS diode that never carries less than its 5 uA rest current, and wiring on its gate nodes only costs a few percent of coupling, which the source resistors were trimmed for on the extraction. On the redrawn block `resonator_hd` reads 0.099, 0.177 and 0.165 % at tt, ss_cold and ff_hot nominal and 0.098 to 0.227 % over three mismatch samples at each corner; an AC-coupled squarer of the fifth attempt met the row too but made the core's common mode unstable.

@@ -39,3 +39,11 @@ The correction followed the corners less well than the fourth attempt's, because
 `resonator_hd` on its extraction read a third harmonic of 0.08, 0.13 and 0.12 % at 0.43 V at tt, ss_cold and ff_hot, and at most 0.16 % over three mismatch samples at each corner. The 10 % point moved to a 2 MHz run (`resonator_range`, a 1.0 V drive whose in-phase harmonics give the transfer), because a slow ramp sees the AC-coupled pairs as class A. On that extraction with 12 samples it lay between 655 and 715 mV at tt and between 630 and 680 mV at ss_cold, where three samples stayed under 650 mV. At ss_cold the limit is headroom rather than the correction: with the nodes at 1.0 V and 0.33 V of swing on the falling side, the tail's midpoint falls to tens of millivolts, and the incremental Gm drops 5 % at 0.55 V and 10 % near 0.65 V whatever the tail does. Within the loop's own swing the incremental Gm stayed within 2.4 % up to 0.45 V in every sample. The tone bench on it read -0.08, -0.50 and 0.14 dB at tt, ss_cold and ff_hot and 0.876 mA at tt.
 
 It was not kept. Both sides of each squarer conduct at rest, so a common-mode move of the input node changes their sum as much as a differential one beyond the knee: 2k/R per side, about 1.5 mS into the tail after the twelve-times copies. Through gm1's tail it moves node 2's common mode, and through gm2's squarer and tail that moves node 1's again, in the same direction. With the CMFB loops' 0.2 mS a side this loop has a gain of about 14, and the free resonator and the core's AC fixture at tt left their operating point at once (node 1's common mode swinging from 0.67 to 1.50 V after a 5 uA, 100 ns common-mode kick, against 1.05 to 1.10 V for the adaptive tails of commit 322db10). The CMFB bench's margin read 189 to 196 degrees, a sign that its open-loop measure no longer described the core. In scratch copies of the cell, biasing the squarer sides near cut-off (0.5 uA at rest, a fixed 9 uA into the diode) made the resting core stable at the three corners, but with the input node swinging 0.7 V the same kick latched it, since a conducting side still has twice the rectified slope as common-mode gain; the correction's spread over the corners also grew to 1 %. A squarer that senses the differential voltage alone is what the next attempt needs. In the same scratch copies, cancelling the common-mode response with a third device on the average of the two gates costs 7 to 15 uA a transconductor of rest current, and a DC-coupled degenerated pair ahead of convex PMOS copies (blind to the common mode, and within 0.2 % of its compression over the corners) reached only 0.4 to 0.8 % of third harmonic at the rest current the tail allows. The cell, its layout and notes on three smaller failures met on the way (short-channel tail copies that raised the common-mode latch's gain, a subtracting return that turned on at rest at ff_hot, and the coupling caps' wiring) are kept on the branch adaptive-ac, commit 5958612.
+
+## Sixth attempt: a squarer blind to the common mode (kept)
+
+The fifth attempt's shaping worked on the drawn block; its fault was that each side answered the common mode as much as the swing. In this attempt the two sides of each squarer (lvt W=20 L=1.5, 10 kOhm of res_high_po in each source) and a third device C (lvt W=120 L=1.5, 1.7 kOhm) share one source node, which a copy of two pbias units feeds with 20 uA. C's gate is coupled to both nodes of the transconductor's input, three 0.96 pF units from each, against one unit from its own node for each side, so that every gate takes the same share of a common-mode move; the gates' DC comes through 1 MOhm for a side and 167 kOhm for C, the same corner of about 170 kHz. A common-mode move then shifts every gate and the shared node together and changes no current. A differential swing turns the sides up and down about their 2.5 uA; C's share falls near rest with the square of the swing, beyond a knee the falling side cuts off, and the sum of the sides grows by what C gives up, up to 20 uA when C cuts off. That sum feeds the NMOS diode (lvt W=5 L=1, 5 uA at rest), whose 24 copies (W=120 L=1) form 120 uA of the 250 uA tail as before. The sides' sum never falls below its rest current, so no node is starved. The gate bias copies two sides on 5 uA under 80 kOhm of res_high_po, so that the shared node rests about 0.4 V under vdd and its pbias units stay saturated when the common mode rises.
+
+On the drawn block the source resistors were trimmed from 14 kOhm, the best on the schematic for a first cut whose C was four sides wide, to 10 kOhm with C's in proportion, because the gate wiring takes a few percent of each coupling: that first cut read 0.26 % at tt on its extraction with -0.65 % of compression. On the schematic the trimmed squarer over-corrects and reads 0.33, 0.42 and 0.18 %. `resonator_hd` on the final extraction reads a third harmonic at 0.43 V of 0.099, 0.177 and 0.165 % at tt, ss_cold and ff_hot nominal (the worse of gm1 and gm2), and 0.098 to 0.227 % over three mismatch samples at each corner, the worst at ss_cold. The fundamental's compression at 0.43 V is +0.25 to +0.31, +0.82 to +0.86 and -0.19 to -0.25 % nominal: the correction still moves with temperature, because below the knee the sides are in weak inversion and their 1/gm, a quarter of the degeneration at rest, follows kT/q. `resonator_range` with 12 mismatch samples puts the 10 % point at 630 to 715 mV at tt and 645 to 700 mV at ss_cold, against 410 to 435 and 390 to 420 mV for the fourth attempt on its extraction, and the incremental Gm within 2.6 % up to 0.45 V in every sample; six of the 12 samples at tt and one at ss_cold stay under the 650 mV of design review R19, at 630 to 645 mV. With 5 % smaller source resistors every sample reached 655 mV, but the worst third harmonic rose to 0.255 % at ss_cold, over the row: the correction's spread with temperature leaves no resistor value that holds both with margin, and these resistors keep the row.
+
+The common mode was judged in scratch decks kept out of the tree: an AC run of the resonator with its nodes held, which gives the common-mode transconductance from node 1 into node 2 through gm1's tail, and a transient on the core's AC fixture that kicks node 1's common mode with 5 uA for 100 ns, at rest and with node 1 driven differentially. The transconductance is 66 to 90 uS from 100 kHz to 20 MHz on the schematic, against 93 to 100 uS for the fourth attempt and 512 to 741 uS for the fifth. On the extraction the kicked core returns to its operating point at tt, ss_cold and ff_hot, at rest and with node 1 swinging up to 0.41 V, as the fourth attempt's does. With node 1 swinging, node 1's common mode ripples more than with the fourth attempt (0.70 to 1.18 V at ss_cold with 0.41 V of swing, against 0.91 to 1.20 V with 0.58 V), because the tail's extra current at twice the input frequency is handed back to the drains' node only on average, through the loads' bias. A return of the extra current beyond a knee, from a half copy of the squarer diode against a pbias copy, made no difference at these swings in a scratch copy and was left out.
