@@ -17,13 +17,13 @@ Every block is transistors and the loop converts at every locked corner. The res
 
 ## Results
 
-The figures of this version come from `signoff run signoff/pukres.toml` on commit ceaf61d (the squarer's adaptive tails) with the resonator and the bank extracted (Magic, capacitance only, parallel fingers merged as described under [Layout](#layout)) and the other blocks on their schematics with estimated wire loads. The schematic column is CI's run of the previous version (commit 56f8e7f), where every block was a schematic. CI's `signoff run` runs the same benches; its last line is `SIGNOFF OPEN` because every row that is not met stands in the pending list. The tone rows (tone_tt, tone and supply_current) and the trim codes below are still those of commit 67a6421, before the squarer: on commit ceaf61d the three tone runs ran out of the bench's 25 minutes beside two long SNDR runs (doc/notes/tone-run-time.md), and CI's run of the next commit is the first to give them.
+The figures of this version come from `signoff run signoff/pukres.toml` on commit ceaf61d (the squarer's adaptive tails) with the resonator and the bank extracted (Magic, capacitance only, parallel fingers merged as described under [Layout](#layout)) and the other blocks on their schematics with estimated wire loads. The schematic column is CI's run of the previous version (commit 56f8e7f), where every block was a schematic. CI's `signoff run` runs the same benches; its last line is `SIGNOFF OPEN` because every row that is not met stands in the pending list. The tone rows (tone_tt, tone and supply_current) and the trim codes below come from CI's run of commit 629e521 (same circuit), because on commit ceaf61d the three tone runs ran out of the bench's 25 minutes beside two long SNDR runs (doc/notes/tone-run-time.md); before the squarer they read -0.17, -0.50 and 0.09 dB and 0.857 mA.
 
 | Row | Limit | tt | ss_cold | ff_hot | Schematic (tt, ss_cold, ff_hot) | Status |
 |---|---|---|---|---|---|---|
-| tone_tt: -6.02 dBFS 2.000 MHz tone, error (dB) | within ±1 | -0.17 | | | -0.03 | met, extracted |
-| tone: the same at every corner (dB) | within ±1 | -0.17 | -0.50 | 0.09 | -0.03, -0.30, 0.21 | met, extracted |
-| supply_current (mA) | at most 0.9 at tt | 0.857 | | | 0.862 | met, extracted |
+| tone_tt: -6.02 dBFS 2.000 MHz tone, error (dB) | within ±1 | +0.18 | | | -0.03 | met, extracted |
+| tone: the same at every corner (dB) | within ±1 | +0.18 | +0.01 | +0.33 | -0.03, -0.30, 0.21 | met, extracted |
+| supply_current (mA) | at most 0.9 at tt | 0.858 | | | 0.862 | met, extracted |
 | tune_top: centre at code 0 (MHz) | at least 2.15 | 2.660 | 2.221 | 3.262 | 2.871, 2.376, 3.560 | met, extracted |
 | tune_bottom: centre at code 511 (MHz) | at most 1.85 | 1.251 | 1.029 | 1.560 | 1.329, 1.087, 1.671 | met, extracted |
 | tune_step: largest step within 1.85 to 2.15 MHz (kHz) | at most 8 | 5.59 | 7.84 | 3.54 | 4.29, 6.48, 2.70 | met, extracted |
@@ -38,7 +38,7 @@ The figures of this version come from `signoff run signoff/pukres.toml` on commi
 
 The extraction costs the tuning range about 9 % at the top, because the bank's top-plate wiring adds 1.5 pF to node 2 at code 0 and the resonator's wiring adds about 1.1 pF to C1 as seen at the centre (20.75 against 19.72 pF in resonator_q at tt), and the larger bank unit (5 % more capacitance a unit, as Magic counts the MIM's own overlap) widens the steps. The Q steps needed the Q array to be redrawn (doc/notes/resonator-q-code-coupling.md), and the bank's thermometer units to be shielded (doc/notes/capbank-unit-alternation.md). The CMFB margin falls by about 15 degrees with the wiring capacitance, and by 11 to 18 more with this version's squarer (61.2 to 69.8 degrees), still clear of its row.
 
-The tone bench picks its own codes at each corner by a trim search over AC runs: the capacitor code nearest 2 MHz and the first damped Q code at least 0.0015 in 1/Q from the fitted zero (106 and 17 at tt, 27 and 24 at ss_cold, 247 and 13 at ff_hot). The supply current is 0.749 mA at ss_cold and 0.989 mA at ff_hot, where the row does not apply. The noise figure is an estimate from .noise with the loop open and the DAC static, since ngspice has no periodic noise analysis (doc/notes/noise-third-attempt.md says what it leaves out). The spectrum `doc/plots/tone_tt.png` is the bit stream of `make tone`'s own run at tt, drawn by `tools/spectrum.py`, on commit 2ef96e3.
+The tone bench picks its own codes at each corner by a trim search over AC runs: the capacitor code nearest 2 MHz and the first damped Q code at least 0.0015 in 1/Q from the fitted zero (112 and 17 at tt, 32 and 24 at ss_cold, 251 and 12 at ff_hot). The supply current is 0.753 mA at ss_cold and 0.985 mA at ff_hot, where the row does not apply. The noise figure is an estimate from .noise with the loop open and the DAC static, since ngspice has no periodic noise analysis (doc/notes/noise-third-attempt.md says what it leaves out). The spectrum `doc/plots/tone_tt.png` is the bit stream of `make tone`'s own run at tt, drawn by `tools/spectrum.py`, on commit 2ef96e3.
 
 ![Bit-stream spectrum of the tone run at tt](doc/plots/tone_tt.png)
 
@@ -67,7 +67,7 @@ Each figure comes from `signoff sim signoff/pukres.toml BENCH --corner CORNER` w
 | resonator | node-1 conductance at Q code 31 (uS) | -19.8 | -18.8 | -20.6 |
 | resonator | node 1 / node 2 common mode (V) | 1.055 / 1.013 | 1.025 / 1.004 | 1.089 / 1.028 |
 | resonator | the resonator's own supply current at rest (uA) | 577 | 501 | 669 |
-| tone | node-1 / node-2 peak at -6 dBFS (mV differential) | 328 / 348 | 305 / 383 | 405 / 362 |
+| tone | node-1 / node-2 peak at -6 dBFS (mV differential, CI run of commit 629e521) | 351 / 369 | 309 / 374 | 465 / 412 |
 | bank | differential capacitance at code 0 / code 511 (pF) | 1.83 / 38.50 | 1.86 / 43.56 | 1.80 / 33.81 |
 | bank | mean step (fF differential) | 71.8 | 81.6 | 62.6 |
 | bank | largest step off the mean step (LSB, row bank_dnl) | 0.18 | 0.16 | 0.21 |
