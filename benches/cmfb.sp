@@ -18,23 +18,18 @@ let supply = v(vdd)
 set supply_value = "$&supply"
 save xdut.n1p xdut.n1n xdut.n2p xdut.n2n
 
-* Blackman: Z(closed) = Z(open) / (1 + T)
+* Blackman: Z(closed) = Z(open) / (1 + T). The sweep starts at 1 Hz, below every pole of
+* either loop, so the locus starts on the real axis; tools/post.py cmfb reads the margins.
 * node 1
 alter icm1p ac = 1
 alter icm1n ac = 1
-ac dec 40 10k 1g
+ac dec 40 1 1g
 let zclosed = (v(xdut.n1p) + v(xdut.n1n)) / 2
 set closed = $curplot
 alter copen1 c = 1
-ac dec 40 10k 1g
+ac dec 40 1 1g
 let loop = (v(xdut.n1p) + v(xdut.n1n)) / 2 / {$closed}.zclosed - 1
-let loop_mag = mag(loop)
-let loop_phase = 180 / pi * cph(loop)
-meas ac ugf1 when loop_mag=1 fall=1
-meas ac phase1 find loop_phase at=ugf1
-let margin = 180 + phase1
-set pm1 = "$&margin"
-set ugf1 = "$&ugf1"
+wrdata cmfb_loop1.txt loop
 alter copen1 c = 1e-18
 alter icm1p ac = 0
 alter icm1n ac = 0
@@ -57,35 +52,14 @@ foreach level 0 1
   alter vcap_b1 dc = $supply_value * $level
   alter vcap_b0 dc = $supply_value * $level
   alter copen2 c = 1e-18
-  ac dec 40 10k 1g
+  ac dec 40 1 1g
   let zclosed = (v(xdut.n2p) + v(xdut.n2n)) / 2
   set closed = $curplot
   alter copen2 c = 1
-  ac dec 40 10k 1g
+  ac dec 40 1 1g
   let loop = (v(xdut.n2p) + v(xdut.n2n)) / 2 / {$closed}.zclosed - 1
-  let loop_mag = mag(loop)
-  let loop_phase = 180 / pi * cph(loop)
-  meas ac ugf2 when loop_mag=1 fall=1
-  meas ac phase2 find loop_phase at=ugf2
-  let margin = 180 + phase2
-  set pm2_bank$level = "$&margin"
-  set ugf2_bank$level = "$&ugf2"
+  wrdata cmfb_loop2_bank{$level}.txt loop
 end
-
-* node 2 figures from the bank setting with the smaller margin
-let pm1_deg = $pm1
-let ugf1_mhz = $ugf1 / 1e6
-let pm2_deg = $pm2_bank0
-let ugf2_mhz = $ugf2_bank0 / 1e6
-if $pm2_bank1 < $pm2_bank0
-  let pm2_deg = $pm2_bank1
-  let ugf2_mhz = $ugf2_bank1 / 1e6
-end
-let pm_deg = pm1_deg
-if pm2_deg < pm1_deg
-  let pm_deg = pm2_deg
-end
-print pm_deg pm1_deg pm2_deg ugf1_mhz ugf2_mhz
 .endc
 
 .end

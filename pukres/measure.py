@@ -202,6 +202,67 @@ def fit_resonance(freq: Sequence[float], response: Sequence[complex], iterations
     return Resonance(float(fc), float(q))
 
 
+# loop margin
+
+class LoopMargin(NamedTuple):
+    margin: float
+    unity: float
+    left_cuts: int
+
+
+def _wrap(degrees):
+    return (np.asarray(degrees) + 180) % 360 - 180
+
+
+def loop_margin(freq: Sequence[float], loop: Sequence[complex], start_tolerance: float = 2.0) -> LoopMargin:
+    """Phase margin as the angle between the locus of T and -1 where |T| = 1.
+
+    The angle comes from the wrapped phase, so that it holds for a loop with right-half-plane
+    poles of its own, whose continuous phase at the crossing can be far above 180 degrees.
+    The worst of several crossings is taken. Cuts of the real axis left of -1 are counted,
+    because there the margin alone does not show that the closed loop is stable. The sweep
+    must start on the real axis, or a cut below it could be missed.
+    """
+    freq = np.asarray(freq, dtype=float)
+    loop = np.asarray(loop, dtype=complex)
+    if freq.ndim != 1 or freq.shape != loop.shape or len(freq) < 2:
+        raise ValueError("need a frequency and a loop gain of the same length, at least two points")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(loop))):
+        raise ValueError("frequency or loop gain is not finite")
+    if freq[0] <= 0 or np.any(np.diff(freq) <= 0):
+        raise ValueError("frequencies are not positive and rising")
+    if np.any(loop == 0):
+        raise ValueError("loop gain is zero at some frequency")
+
+    start = abs(float(_wrap(np.degrees(np.angle(loop[0])))))
+    if min(start, 180 - start) > start_tolerance:
+        raise ValueError(f"the sweep starts {min(start, 180 - start):.1f} degrees off the real axis, "
+                         f"above a pole of the loop")
+
+    magnitude = np.log(np.abs(loop))
+    phase = np.degrees(np.angle(loop))
+    above = magnitude > 0
+    if above[-1]:
+        raise ValueError("the loop gain is above unity at the top of the sweep")
+    crossings = np.nonzero(above[:-1] != above[1:])[0]
+    if len(crossings) == 0:
+        raise ValueError("the loop gain never reaches unity")
+
+    margins = []
+    for index in crossings:
+        share = magnitude[index] / (magnitude[index] - magnitude[index + 1])
+        unity = math.exp(math.log(freq[index]) + share * math.log(freq[index + 1] / freq[index]))
+        angle = phase[index] + share * _wrap(phase[index + 1] - phase[index])
+        margins.append((180 - abs(float(_wrap(angle))), unity))
+    margin, unity = min(margins)
+
+    upper = loop.imag >= 0
+    cuts = np.nonzero(upper[:-1] != upper[1:])[0]
+    share = loop.imag[cuts] / (loop.imag[cuts] - loop.imag[cuts + 1])
+    real = loop.real[cuts] + share * (loop.real[cuts + 1] - loop.real[cuts])
+    return LoopMargin(margin, unity, int(np.sum(real < -1)))
+
+
 # tuning and Q figures
 
 def _by_code(values: Union[Mapping[int, float], Sequence[float]]) -> dict:

@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from pukres.measure import (comparator_thresholds, fit_resonance, read_ac, read_tran,  # noqa: E402
+from pukres.measure import (comparator_thresholds, fit_resonance, loop_margin, read_ac, read_tran,  # noqa: E402
                             sample_before_edges, tuning_figures)
 
 
@@ -179,6 +179,29 @@ def resonator_range(run_dir: Path) -> None:
     print(f"range_mv = {1000 * worst:.0f}")
 
 
+CMFB_LOOPS = {"1": "node-1 loop", "2_bank0": "node-2 loop with the bank off", "2_bank1": "node-2 loop with the bank on"}
+
+
+def cmfb(run_dir: Path) -> None:
+    loops = {name: loop_margin(*read_ac(run_dir / f"cmfb_loop{name}.txt")) for name in CMFB_LOOPS}
+    for name, result in loops.items():
+        if result.left_cuts:
+            print(f"cmfb: the {CMFB_LOOPS[name]} cuts the real axis left of -1 below its unity crossing, "
+                  f"{result.left_cuts} time(s), so its margin alone does not show a stable closed loop",
+                  file=sys.stderr)
+    node2 = min(loops["2_bank0"], loops["2_bank1"])
+    print(f"pm_deg = {min(loops['1'].margin, node2.margin):.4f}")
+    print(f"pm1_deg = {loops['1'].margin:.4f}")
+    print(f"pm2_deg = {node2.margin:.4f}")
+    print(f"pm2_bank0_deg = {loops['2_bank0'].margin:.4f}")
+    print(f"pm2_bank1_deg = {loops['2_bank1'].margin:.4f}")
+    print(f"ugf1_mhz = {loops['1'].unity / 1e6:.4f}")
+    print(f"ugf2_mhz = {node2.unity / 1e6:.4f}")
+    print(f"left_cuts1 = {loops['1'].left_cuts}")
+    print(f"left_cuts2_bank0 = {loops['2_bank0'].left_cuts}")
+    print(f"left_cuts2_bank1 = {loops['2_bank1'].left_cuts}")
+
+
 def thermometer_steps(fc):
     """Step at each thermometer transition, and its error against the mean of the eight steps around it."""
     result = []
@@ -206,7 +229,7 @@ def comparator_offset(run_dir: Path) -> None:
 
 POSTS = {"tuning": tuning, "bank": bank, "resonator_q": resonator_q, "tuning_ends": tuning_ends, "comparator_offset": comparator_offset,
          "resonator_hd": resonator_hd,
-         "resonator_range": resonator_range}
+         "resonator_range": resonator_range, "cmfb": cmfb}
 
 
 def main(argv) -> int:
