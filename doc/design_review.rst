@@ -223,6 +223,12 @@ covering run has not been made yet says so.
        hd3_2mhz, met); ``make resonator_range`` 630 to 715 mV at tt and 645 to 700 mV at
        ss_cold over 12 samples (resonator_linearity, pending). Transistor SNDR on the extraction and the schematic at
        2.004 and 2.000 MHz (``make sndr``), README.
+   * - R22
+     - Margins read as 180 degrees plus continuous phase dropped node 2's loop at code 0,
+       whose opened loop has right-half-plane poles.
+     - Hid cmfb_margin
+     - Angle from -1 at unity; cuts left of -1 flagged.
+     - cmfb bench: 52.5, 55.4, 48.4 degrees.
 
 Gm_in at 150 uS
 ---------------

@@ -17,7 +17,7 @@ Every block is transistors and the loop converts at every locked corner. The res
 
 ## Results
 
-The figures of this version come from `signoff run signoff/pukres.toml` on commit ceaf61d (the squarer's adaptive tails) with the resonator and the bank extracted (Magic, capacitance only, parallel fingers merged as described under [Layout](#layout)) and the other blocks on their schematics with estimated wire loads. The schematic column is CI's run of the previous version (commit 56f8e7f), where every block was a schematic. CI's `signoff run` runs the same benches; its last line is `SIGNOFF OPEN` because every row that is not met stands in the pending list. The tone rows (tone_tt, tone and supply_current) and the trim codes below come from CI's run of commit 629e521 (same circuit), because on commit ceaf61d the three tone runs ran out of the bench's 25 minutes beside two long SNDR runs (doc/notes/tone-run-time.md); before the squarer they read -0.17, -0.50 and 0.09 dB and 0.857 mA.
+The figures of this version come from `signoff run signoff/pukres.toml` on commit ceaf61d (the squarer's adaptive tails) with the resonator and the bank extracted (Magic, capacitance only, parallel fingers merged as described under [Layout](#layout)) and the other blocks on their schematics with estimated wire loads. The schematic column is CI's run of the previous version (commit 56f8e7f), where every block was a schematic, except for cmfb_margin, whose two columns come from this version's runs named below the table. CI's `signoff run` runs the same benches; its last line is `SIGNOFF OPEN` because every row that is not met stands in the pending list. The tone rows (tone_tt, tone and supply_current) and the trim codes below come from CI's run of commit 629e521 (same circuit), because on commit ceaf61d the three tone runs ran out of the bench's 25 minutes beside two long SNDR runs (doc/notes/tone-run-time.md); before the squarer they read -0.17, -0.50 and 0.09 dB and 0.857 mA.
 
 | Row | Limit | tt | ss_cold | ff_hot | Schematic (tt, ss_cold, ff_hot) | Status |
 |---|---|---|---|---|---|---|
@@ -29,14 +29,14 @@ The figures of this version come from `signoff run signoff/pukres.toml` on commi
 | tune_step: largest step within 1.85 to 2.15 MHz (kHz) | at most 8 | 5.59 | 7.84 | 3.54 | 4.29, 6.48, 2.70 | met, extracted |
 | q_reach: highest damped Q | at least 200 | 658 | 2909 | 926 | 1742, 655, 382 | met, extracted |
 | q_step: largest 1/Q step, worst of 3 mismatch samples | at most 0.005 | 0.00325 | 0.00277 | 0.00393 | 0.00343, 0.00288, 0.00420 | met, extracted |
-| cmfb_margin: worse CMFB phase margin (deg) | at least 45 | 66.1 | 69.8 | 61.2 | 95.6, 94.0, 96.1 | met, extracted |
+| cmfb_margin: worse CMFB phase margin (deg) | at least 45 | 52.5 | 55.4 | 48.4 | 82.7, 82.0, 81.3 (this version) | met, extracted |
 | noise: input-referred at 2 MHz (nV/rtHz, from .noise) | at most 30 | 36.4 | 36.1 | 35.5 | 35.6, 35.0, 34.8 | missed after three attempts, pending |
 | dac_full_scale (the project's own): DAC drive over 0.96·Gm_in·V_FS | 0.95 to 1.05 | 1.000 | 0.981 | 1.014 | 1.000, 0.981, 1.014 | met (blocks on schematic) |
 | dac_full_scale_spread (the project's own): its sigma/mean over 12 samples at tt | at most 0.01 | 0.0056 | | | 0.0056 | met (blocks on schematic) |
 | agreement, sndr, cal_time, cal_loss | | | | | | pending: no model yet |
 | logic_bench, logic_reset, flow rows | | | | | | pending: no calibration logic yet |
 
-The extraction costs the tuning range about 9 % at the top, because the bank's top-plate wiring adds 1.5 pF to node 2 at code 0 and the resonator's wiring adds about 1.1 pF to C1 as seen at the centre (20.75 against 19.72 pF in resonator_q at tt), and the larger bank unit (5 % more capacitance a unit, as Magic counts the MIM's own overlap) widens the steps. The Q steps needed the Q array to be redrawn (doc/notes/resonator-q-code-coupling.md), and the bank's thermometer units to be shielded (doc/notes/capbank-unit-alternation.md). The CMFB margin falls by about 15 degrees with the wiring capacitance, and by 11 to 18 more with this version's squarer (61.2 to 69.8 degrees), still clear of its row.
+The extraction costs the tuning range about 9 % at the top, because the bank's top-plate wiring adds 1.5 pF to node 2 at code 0 and the resonator's wiring adds about 1.1 pF to C1 as seen at the centre (20.75 against 19.72 pF in resonator_q at tt), and the larger bank unit (5 % more capacitance a unit, as Magic counts the MIM's own overlap) widens the steps. The Q steps needed the Q array to be redrawn (doc/notes/resonator-q-code-coupling.md), and the bank's thermometer units to be shielded (doc/notes/capbank-unit-alternation.md). The worse CMFB loop is node 2's with the bank off. With the wiring capacitance its unity-gain frequency falls from about 8 MHz to 2.0 to 2.2 MHz and its margin from 81.3 to 82.7 degrees to 48.4 to 55.4, and opened it has right-half-plane poles of its own, so its locus circles -1 once below the crossing (`left_cuts2_bank0 = 1`). Node 1's loop reads 61.2 to 69.8 degrees and node 2's with the bank on 89.4 to 89.7. Each margin is the angle between the locus and -1 at the unity-gain crossing (doc/notes/cmfb-margin-reading.md). The cmfb_margin figures come from `signoff sim signoff/pukres.toml cmfb --corner tt,ss_cold,ff_hot` on commit e0ed298, and the schematic's from the same with `--schematic`.
 
 The tone bench picks its own codes at each corner by a trim search over AC runs: the capacitor code nearest 2 MHz and the first damped Q code at least 0.0015 in 1/Q from the fitted zero (112 and 17 at tt, 32 and 24 at ss_cold, 251 and 12 at ff_hot). The supply current is 0.753 mA at ss_cold and 0.985 mA at ff_hot, where the row does not apply. The noise figure is an estimate from .noise with the loop open and the DAC static, since ngspice has no periodic noise analysis (doc/notes/noise-third-attempt.md says what it leaves out). The spectrum `doc/plots/tone_tt.png` is the bit stream of `make tone`'s own run at tt, drawn by `tools/spectrum.py`, on commit 2ef96e3.
 
@@ -109,7 +109,7 @@ These runs are records outside CI, each with fixed seeds, on the schematic unles
 | q_step | ss, 1.62 V, -40 C, res and cap low | 0.0048 (worst of 3 samples) | at most 0.005 |
 | tone | ff, 1.98 V, 85 C, res and cap high | -0.86 dB | within ±1 |
 
-At -40 C with res and cap low the full 512-code tuning sweep did not finish within signoff's 30 minutes, because every code needs gmin stepping to its operating point there, so both ends come from the tuning_ends deck (codes 0, 1, 2, 190 to 193, 200, 201, 510 and 511). The comparator, DAC, gmin, resonator, CMFB and tuning runs there were made before the Q units were made 1.35 times stronger, which touches only the resonator bench's Q-code-31 figures among them. Two design failures came out of the crossings and were mended before this version: the tuning range at the RC extremes (doc/notes/tuning-rc-extremes.md) and the Q range at the slowest RC (doc/notes/q-range-rc-extremes.md).
+At -40 C with res and cap low the full 512-code tuning sweep did not finish within signoff's 30 minutes, because every code needs gmin stepping to its operating point there, so both ends come from the tuning_ends deck (codes 0, 1, 2, 190 to 193, 200, 201, 510 and 511). The comparator, DAC, gmin, resonator, CMFB and tuning runs there were made before the Q units were made 1.35 times stronger, which touches only the resonator bench's Q-code-31 figures among them, and their CMFB margins were read the former way, as 180 degrees plus the continuous phase (doc/notes/cmfb-margin-reading.md). Two design failures came out of the crossings and were mended before this version: the tuning range at the RC extremes (doc/notes/tuning-rc-extremes.md) and the Q range at the slowest RC (doc/notes/q-range-rc-extremes.md).
 
 The crossings above ran on the schematic. With both blocks drawn and the resonator's adaptive tails in, the tuning_ends deck was run again at the four RC crossings (`signoff sim records/crossings.toml tuning_ends --corner ff_slowrc_hot,ss_slowrc_hot,ss_fastrc_cold,ff_fastrc_cold`, commit ed527bb). One case fails there and stands in signoff/pending:
 
@@ -122,6 +122,20 @@ The crossings above ran on the schematic. With both blocks drawn and the resonat
 
 - The top of the range at the slow RC extreme is 1.99 to 2.01 MHz against 2.15 (crossing_tune_top_slowrc), because the extraction adds 1.5 pF of bank wiring at code 0. Less fixed C2 would restore it, but would also push tune_step at ss_cold (7.78 kHz) over its 8 kHz, so the bank's wiring has to shrink first.
 - At ff, 1.98 V and -40 C with res and cap low, the class-A core's AC operating point had landed in the resonator's common-mode latch from code 190 on. With the adaptive tails it lands on the working state (node 1 at 1.14 and 1.07 V, node 2 at 0.99 and 1.11 V, from a copy of that run's deck with the node voltages printed), and code 511 resonates at 1.722 MHz. No start-up run has been made at that crossing (doc/notes/power-up-latch.md).
+
+The cmfb bench was run on the drawn core at all six crossings (`signoff sim records/crossings.toml cmfb --corner ff_lowv_hot,ss_highv_cold,ss_fastrc_cold,ff_fastrc_cold,ff_slowrc_hot,ss_slowrc_hot`, commit e0ed298). Two cases fail there and stand in signoff/pending (crossing_cmfb_margin):
+
+| Crossing | Node 1 (deg) | Node 2, bank off (deg) | Node 2, bank on (deg) | Cuts left of -1, node 1 / node 2 bank off |
+|---|---|---|---|---|
+| ff, 1.62 V, 85 C | 68.9 | 54.5 | 92.2 | 0 / 1 |
+| ss, 1.98 V, -40 C | no margin | no margin | no margin | |
+| ss, 1.62 V, -40 C, res and cap low | 61.4 | 48.8 | 88.9 | 0 / 2 |
+| ff, 1.98 V, -40 C, res and cap low | 52.9 | 41.4 | 84.4 | 1 / 2 |
+| ff, 1.98 V, 85 C, res and cap high | 68.4 | 54.5 | 90.3 | 0 / 1 |
+| ss, 1.62 V, 85 C, res and cap high | 73.8 | 59.5 | 93.9 | 0 / 0 |
+
+- At ff, 1.98 V and -40 C with res and cap low, node 2's loop with the bank off crosses unity at 2.51 MHz 41.4 degrees from -1, against the row's 45.
+- At ss, 1.98 V and -40 C, gmin and source stepping both fail to find the AC operating point, and the transient operating point lands in the resonator's common-mode latch (node 1 at 1.85 and 1.91 V, node 2 at 0.26 and 0.29 V, from a copy of that run's deck with the node voltages printed). There neither loop reaches unity (0.055 and 0.024 at 1 Hz), so the bench reads no margin.
 
 ### Transistor SNDR
 
