@@ -229,6 +229,12 @@ covering run has not been made yet says so.
      - Hid cmfb_margin
      - Angle from -1 at unity; cuts left of -1 flagged.
      - cmfb bench: 52.5, 55.4, 48.4 degrees.
+   * - R23
+     - The documents asked only for 10 uA at ibias; the full scale tracks res_high_po unless
+       IBIAS is a voltage over res_high_po.
+     - Fails tone and q_reach
+     - Bias nets table states how the platform makes IBIAS.
+     - Every bench's platform bias.
 
 Gm_in at 150 uS
 ---------------

@@ -17,7 +17,7 @@ Every block is transistors and the loop converts at every locked corner. The res
 
 ## Results
 
-The figures of this version come from `signoff run signoff/pukres.toml` on commit ceaf61d (the squarer's adaptive tails) with the resonator and the bank extracted (Magic, capacitance only, parallel fingers merged as described under [Layout](#layout)) and the other blocks on their schematics with estimated wire loads. The schematic column is CI's run of the previous version (commit 56f8e7f), where every block was a schematic, except for cmfb_margin, whose two columns come from this version's runs named below the table. CI's `signoff run` runs the same benches; its last line is `SIGNOFF OPEN` because every row that is not met stands in the pending list. The tone rows (tone_tt, tone and supply_current) and the trim codes below come from CI's run of commit 629e521 (same circuit), because on commit ceaf61d the three tone runs ran out of the bench's 25 minutes beside two long SNDR runs (doc/notes/tone-run-time.md); before the squarer they read -0.17, -0.50 and 0.09 dB and 0.857 mA.
+The figures of this version come from `signoff run signoff/pukres.toml` on commit ceaf61d (the squarer's adaptive tails) with the resonator and the bank extracted (Magic, capacitance only, parallel fingers merged as described under [Layout](#layout)) and the other blocks on their schematics with estimated wire loads. The schematic column is CI's run of the previous version (commit 56f8e7f), where every block was a schematic, except for cmfb_margin, whose two columns come from this version's runs named below the table. Every figure is taken with IBIAS made as doc/blocks.md (Bias nets) requires of the platform, here 1.2 V across a res_high_po (W=0.69, L=254) of the same corner, mirrored into ibias. CI's `signoff run` runs the same benches; its last line is `SIGNOFF OPEN` because every row that is not met stands in the pending list. The tone rows (tone_tt, tone and supply_current) and the trim codes below come from CI's run of commit 629e521 (same circuit), because on commit ceaf61d the three tone runs ran out of the bench's 25 minutes beside two long SNDR runs (doc/notes/tone-run-time.md); before the squarer they read -0.17, -0.50 and 0.09 dB and 0.857 mA.
 
 | Row | Limit | tt | ss_cold | ff_hot | Schematic (tt, ss_cold, ff_hot) | Status |
 |---|---|---|---|---|---|---|

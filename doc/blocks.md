@@ -35,7 +35,7 @@ A "Gm" here is the single-ended output current per differential input volt, i = 
 
 | Net | Meaning |
 |---|---|
-| `ibias` | 10 uA pushed into the IP by the platform; the bias block sinks it through R_ref, so the pin sits at 0.95 to 1.01 V and the platform's source needs that much headroom |
+| `ibias` | 10 uA at tt pushed into the IP by the platform, which must make it as a bandgap voltage over a `res_high_po` resistor (W=0.69) of the same die, so that IBIAS·R_ref, and with it the DAC's full scale, stays the same at every corner. A constant 10 uA makes the full scale follow `res_high_po`, and with it the tone row fails at ff_hot and the Q row fails at ss, 1.62 V, 85 C with res and cap high. The bias block sinks IBIAS through R_ref, so the pin sits at 0.95 to 1.01 V and the platform's source needs that much headroom. |
 | `nbias` | gate of the NMOS unit `sky130_fd_pr__nfet_01v8 W=4 L=2` (source at vss), which then carries 10 uA |
 | `pbias` | gate of the PMOS unit `sky130_fd_pr__pfet_01v8 W=8 L=2` (source at vdd), which then carries 10 uA |
 | `iref` | gate of the DAC unit, `sky130_fd_pr__nfet_01v8 W=2 L=4` over 94 um of `res_high_po` (W=0.35) to vss, which then carries the DAC unit current of 3.2 uA; it follows Gm_in because it comes from a gmin replica driven by IBIAS·R_ref |
