@@ -225,7 +225,7 @@ covering run has not been made yet says so.
        2.004 and 2.000 MHz (``make sndr``), README.
    * - R22
      - Margins read as 180 degrees plus continuous phase dropped node 2's loop at code 0,
-       whose opened loop has right-half-plane poles.
+       whose phase rises past 180 degrees.
      - Hid cmfb_margin
      - Angle from -1 at unity; cuts left of -1 flagged.
      - cmfb bench: 52.5, 55.4, 48.4 degrees.

@@ -36,7 +36,7 @@ The figures of this version come from `signoff run signoff/pukres.toml` on commi
 | agreement, sndr, cal_time, cal_loss | | | | | | pending: no model yet |
 | logic_bench, logic_reset, flow rows | | | | | | pending: no calibration logic yet |
 
-The extraction costs the tuning range about 9 % at the top, because the bank's top-plate wiring adds 1.5 pF to node 2 at code 0 and the resonator's wiring adds about 1.1 pF to C1 as seen at the centre (20.75 against 19.72 pF in resonator_q at tt), and the larger bank unit (5 % more capacitance a unit, as Magic counts the MIM's own overlap) widens the steps. The Q steps needed the Q array to be redrawn (doc/notes/resonator-q-code-coupling.md), and the bank's thermometer units to be shielded (doc/notes/capbank-unit-alternation.md). The worse CMFB loop is node 2's with the bank off. With the wiring capacitance its unity-gain frequency falls from about 8 MHz to 2.0 to 2.2 MHz and its margin from 81.3 to 82.7 degrees to 48.4 to 55.4, and opened it has right-half-plane poles of its own, so its locus circles -1 once below the crossing (`left_cuts2_bank0 = 1`). Node 1's loop reads 61.2 to 69.8 degrees and node 2's with the bank on 89.4 to 89.7. Each margin is the angle between the locus and -1 at the unity-gain crossing (doc/notes/cmfb-margin-reading.md). The cmfb_margin figures come from `signoff sim signoff/pukres.toml cmfb --corner tt,ss_cold,ff_hot` on commit e0ed298, and the schematic's from the same with `--schematic`.
+The extraction costs the tuning range about 9 % at the top, because the bank's top-plate wiring adds 1.5 pF to node 2 at code 0 and the resonator's wiring adds about 1.1 pF to C1 as seen at the centre (20.75 against 19.72 pF in resonator_q at tt), and the larger bank unit (5 % more capacitance a unit, as Magic counts the MIM's own overlap) widens the steps. The Q steps needed the Q array to be redrawn (doc/notes/resonator-q-code-coupling.md), and the bank's thermometer units to be shielded (doc/notes/capbank-unit-alternation.md). The worse CMFB loop is node 2's with the bank off. With the wiring capacitance its unity-gain frequency falls from about 8 MHz to 2.0 to 2.2 MHz and its margin from 81.3 to 82.7 degrees to 48.4 to 55.4, and its phase rises through 180 degrees while its gain is still well above unity, as that of a loop with right-half-plane poles of its own does, so its locus cuts the real axis once left of -1 below the crossing (`left_cuts2_bank0 = 1`). Node 1's loop reads 61.2 to 69.8 degrees and node 2's with the bank on 89.4 to 89.7. Each margin is the angle between the locus and -1 at the unity-gain crossing (doc/notes/cmfb-margin-reading.md). The cmfb_margin figures come from `signoff sim signoff/pukres.toml cmfb --corner tt,ss_cold,ff_hot` on commit e0ed298, and the schematic's from the same with `--schematic`.
 
 The tone bench picks its own codes at each corner by a trim search over AC runs: the capacitor code nearest 2 MHz and the first damped Q code at least 0.0015 in 1/Q from the fitted zero (112 and 17 at tt, 32 and 24 at ss_cold, 251 and 12 at ff_hot). The supply current is 0.753 mA at ss_cold and 0.985 mA at ff_hot, where the row does not apply. The noise figure is an estimate from .noise with the loop open and the DAC static, since ngspice has no periodic noise analysis (doc/notes/noise-third-attempt.md says what it leaves out). The spectrum `doc/plots/tone_tt.png` is the bit stream of `make tone`'s own run at tt, drawn by `tools/spectrum.py`, on commit 2ef96e3.
 
